@@ -8,7 +8,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-CELLS     := expbias gm amp
+CELLS     := expbias dac gm amp cmp
 NETLISTS  := $(CELLS:%=build/%.spice)
 CONFIGS   := $(wildcard signoff/*.toml)
 RUNS      := $(filter-out %.limits.toml,$(CONFIGS))

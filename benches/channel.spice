@@ -1,0 +1,122 @@
+channel: whole channel wakes, calibrates, steps the gain and reads a dR step
+* ============================================================================
+* channel.spice       Whole-channel transient at one Rb
+* ============================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/expbias.spice
+.include $ROOT/build/dac.spice
+.include $ROOT/build/gm.spice
+.include $ROOT/build/amp.spice
+.include $ROOT/build/cmp.spice
+.include $ROOT/build/calib.spice
+.include $ROOT/spice/channel.spice
+
+.param vdd    = 1.8
+.param rb     = 1meg
+.param csens  = 5p
+.include $ROOT/benches/sensor.spice
+
+* ---------------------------------------------------------------------------
+* Supplies, base current and reference
+* ---------------------------------------------------------------------------
+vsupply   vdd      0        {vdd}
+vbench    vddb     0        {vdd}
+ibase     vddb     ibias    60n
+rbase     vddb     ibias    10g
+vrefin    refin    0        0.55
+rref      refin    vref     100
+
+* ---------------------------------------------------------------------------
+* Digital pins through kit buffers
+* ---------------------------------------------------------------------------
+* pd falls between clock edges. The gain pins go 128, 32, 8 and back to 128
+* after calibration, and dR/Rb steps by 1000 ppm at 680 us.
+vclkin    clkin    0        pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
+vpdin     pdin     0        pwl(0 {vdd} 23u {vdd} 23.002u 0)
+vgain1    gain1in  0        pwl(0 {vdd} 560u {vdd} 560.002u 0 640u 0 640.002u {vdd})
+vgain0    gain0in  0        pwl(0 0 560u 0 560.002u {vdd} 600u {vdd} 600.002u 0)
+vdrstep   sensor_dr 0       pwl(0 0 680u 0 681u 1000)
+xbufclk   clkin    0 0 vddb vddb clk      sky130_fd_sc_hd__buf_2
+xbufpd    pdin     0 0 vddb vddb pd       sky130_fd_sc_hd__buf_2
+xbufg1    gain1in  0 0 vddb vddb gain1    sky130_fd_sc_hd__buf_2
+xbufg0    gain0in  0 0 vddb vddb gain0    sky130_fd_sc_hd__buf_2
+xbufw4    0        0 0 vddb vddb wait4    sky130_fd_sc_hd__buf_2
+xbufw3    0        0 0 vddb vddb wait3    sky130_fd_sc_hd__buf_2
+xbufw2    0        0 0 vddb vddb wait2    sky130_fd_sc_hd__buf_2
+xbufw1    vddb     0 0 vddb vddb wait1    sky130_fd_sc_hd__buf_2
+xbufw0    0        0 0 vddb vddb wait0    sky130_fd_sc_hd__buf_2
+
+* ---------------------------------------------------------------------------
+* Channel, outputs into a pad-like load
+* ---------------------------------------------------------------------------
+xchannel  vdd 0 ibias vref clk pd wait4 wait3 wait2 wait1 wait0 gain1 gain0
++         sens outp outn done err
++         bias6 bias5 bias4 bias3 bias2 bias1 bias0
++         dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 channel
+cloadp    outp     0        200f
+cloadn    outn     0        200f
+cloaddone done     0        20f
+cloaderr  err      0        20f
+
+* Logic levels as a share of vdd, for the measures
+bpdlevel   pdlevel   0  v = v(pd) / v(vdd)
+bdonelevel donelevel 0  v = v(done) / v(vdd)
+boutput    output    0  v = v(outp) - v(outn)
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(output) v(sens) v(pdlevel) v(donelevel) v(err) i(vsupply)
++    v(dac7) v(dac6) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0)
++    v(bias6) v(bias5) v(bias4) v(bias3) v(bias2) v(bias1) v(bias0)
+tran 50n 720u
+
+* Wake-up
+meas tran tpd   when v(pdlevel)=0.5 fall=1
+meas tran tdone when v(donelevel)=0.5 rise=1
+let wake_us = (tdone - tpd) * 1e6
+
+* Residual at each gain, input-referred
+meas tran out128 avg v(output) from=530u to=550u
+meas tran out32  avg v(output) from=585u to=600u
+meas tran out8   avg v(output) from=625u to=640u
+let residual_mv = abs(out128) / 128 * 1e3
+if abs(out32) / 32 * 1e3 > residual_mv
+  let residual_mv = abs(out32) / 32 * 1e3
+end
+if abs(out8) / 8 * 1e3 > residual_mv
+  let residual_mv = abs(out8) / 8 * 1e3
+end
+
+* dR step at gain 128
+meas tran before avg v(output) from=665u to=680u
+meas tran after  avg v(output) from=705u to=720u
+meas tran vsens  avg v(sens)      from=665u to=680u
+let read_ppm = (after - before) / (128 * vsens) * 1e6
+
+* Supply current after calibration, over two clocks
+meas tran isupply avg i(vsupply) from=530u to=550u
+let iactive_ua = -isupply * 1e6
+
+* Codes and flags at the end
+let last = length(time) - 1
+let dac_code = 0
+let bias_code = 0
+let dac_code = (v(dac7)[last] gt 0.9) * 128 + (v(dac6)[last] gt 0.9) * 64 + (v(dac5)[last] gt 0.9) * 32 + (v(dac4)[last] gt 0.9) * 16 + (v(dac3)[last] gt 0.9) * 8 + (v(dac2)[last] gt 0.9) * 4 + (v(dac1)[last] gt 0.9) * 2 + (v(dac0)[last] gt 0.9)
+let bias_code = (v(bias6)[last] gt 0.9) * 64 + (v(bias5)[last] gt 0.9) * 32 + (v(bias4)[last] gt 0.9) * 16 + (v(bias3)[last] gt 0.9) * 8 + (v(bias2)[last] gt 0.9) * 4 + (v(bias1)[last] gt 0.9) * 2 + (v(bias0)[last] gt 0.9)
+let err_flag = v(err)[last] gt 0.9
+
+echo "wake_us = $&wake_us"
+echo "residual_mv = $&residual_mv"
+echo "read_ppm = $&read_ppm"
+echo "iactive_ua = $&iactive_ua"
+echo "dac_code = $&dac_code"
+echo "bias_code = $&bias_code"
+echo "err_flag = $&err_flag"
+quit
+.endc
+
+.end

@@ -1,0 +1,79 @@
+# ============================================================================
+# test_probe_netlist.py   Loop-break copies of block netlists
+# ============================================================================
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+
+import probe_netlist  # noqa: E402
+
+NETLIST = """** sch_path: amp.sch
+.subckt amp vdd vss iop ion outp outn
+XMINP stage_p iop tail vss sky130_fd_pr__nfet_01v8_lvt L=3 W=10
++ ad=1 as=1
+XMINN stage_n ion tail vss sky130_fd_pr__nfet_01v8_lvt L=3 W=10
+XRD outp iop vss sky130_fd_pr__res_high_po_0p35 L=25
+.ends
+.subckt other a b
+XMINP a b a b sky130_fd_pr__nfet_01v8 L=1 W=1
+.ends
+"""
+
+
+def test_gates_move_to_new_ports():
+    copy = probe_netlist.probe_copy(NETLIST, "amp", "amp_probe",
+                                    [("XMINP", 2, "probe_p"), ("XMINN", 2, "probe_n")])
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt amp_probe vdd vss iop ion outp outn probe_p probe_n"
+    assert lines[1].split()[:5] == ["XMINP", "stage_p", "probe_p", "tail", "vss"]
+    assert lines[2] == "+ ad=1 as=1"
+    assert lines[3].split()[2] == "probe_n"
+    assert lines[4].split()[1:3] == ["outp", "iop"]
+    assert lines[-1] == ".ends"
+    assert "other" not in copy
+
+
+def test_drain_terminal_moves():
+    copy = probe_netlist.probe_copy(NETLIST, "amp", "amp_probe", [("XRD", 2, "probe_r")])
+    assert "XRD outp probe_r vss" in copy
+
+
+@pytest.mark.parametrize("moves, message", [
+    ([("XMISSING", 2, "p")], "not found"),
+    ([("XMINP", 9, "p")], "no terminal"),
+    ([("XMINP", 2, "iop")], "already exists"),
+    ([("XMINP", 2, "p"), ("XMINP", 3, "q")], "moved twice"),
+])
+def test_bad_moves_fail(moves, message):
+    with pytest.raises(probe_netlist.ProbeError, match=message):
+        probe_netlist.probe_copy(NETLIST, "amp", "amp_probe", moves)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("", "no subcircuit"),
+    (NETLIST.replace(".subckt amp ", ".subckt amq "), "no subcircuit"),
+    (NETLIST.split(".ends")[0], "no .ends"),
+    (NETLIST + NETLIST, "defined twice"),
+])
+def test_bad_netlists_fail(netlist, message):
+    with pytest.raises(probe_netlist.ProbeError, match=message):
+        probe_netlist.probe_copy(netlist, "amp", "amp_probe", [("XMINP", 2, "p")])
+
+
+@pytest.mark.parametrize("text", ["XMINP", "XMINP:x=p", "XMINP:2", ":2=p"])
+def test_garbled_moves_fail(text):
+    with pytest.raises(probe_netlist.ProbeError):
+        probe_netlist.parse_move(text)
+
+
+def test_command_writes_copy(tmp_path):
+    source = tmp_path / "amp.spice"
+    source.write_text(NETLIST)
+    output = tmp_path / "amp_probe.spice"
+    assert probe_netlist.main([str(source), "amp", "amp_probe", str(output), "XMINP:2=probe_p"]) == 0
+    assert ".subckt amp_probe vdd vss iop ion outp outn probe_p" in output.read_text()
+    assert probe_netlist.main([str(source), "amp", "amp_probe", str(output), "XNONE:2=p"]) == 1
