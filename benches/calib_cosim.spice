@@ -4,8 +4,10 @@
 * Stands in for the synthesised calib in the long channel transients. Pins
 * are read by threshold bridges, and every output leaves through a kit buffer
 * on the channel's own supply, so the analog blocks see real edges and drive.
+* The bridges have one threshold at vdd/2, because an unknown level between
+* two thresholds makes Verilog see two rising clock edges per cycle.
 
-.model calib_threshold adc_bridge (in_low = {0.4 * vdd} in_high = {0.6 * vdd})
+.model calib_threshold adc_bridge (in_low = {0.5 * vdd} in_high = {0.5 * vdd})
 .model calib_level     dac_bridge (out_low = 0 out_high = {vdd} t_rise = 1n t_fall = 1n)
 .model calib_rtl       d_cosim    simulation = "ivlng" sim_args = ["$ROOT/build/calib_cosim.vvp"]
 

@@ -10,12 +10,15 @@ channel: whole channel wakes, calibrates, steps the gain and reads a dR step
 .include $ROOT/build/gm.spice
 .include $ROOT/build/amp.spice
 .include $ROOT/build/cmp.spice
-.include $ROOT/build/calib.spice
+.include $ROOT/benches/calib_cosim.spice
 .include $ROOT/spice/channel.spice
 
 .param vdd    = 1.8
 .param rb     = 1meg
 .param csens  = 5p
+.param wait   = 2
+.param tread  = 530u
+.param tend   = {tread + 190u}
 .include $ROOT/benches/sensor.spice
 
 * ---------------------------------------------------------------------------
@@ -31,22 +34,30 @@ rref      refin    vref     100
 * ---------------------------------------------------------------------------
 * Digital pins through kit buffers
 * ---------------------------------------------------------------------------
-* pd falls between clock edges. The gain pins go 128, 32, 8 and back to 128
-* after calibration, and dR/Rb steps by 1000 ppm at 680 us.
+* pd falls between clock edges. From tread, after calibration, the gain pins
+* go 128, 32, 8 and back to 128, and then dR/Rb steps by 1000 ppm.
 vclkin    clkin    0        pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
 vpdin     pdin     0        pwl(0 {vdd} 23u {vdd} 23.002u 0)
-vgain1    gain1in  0        pwl(0 {vdd} 560u {vdd} 560.002u 0 640u 0 640.002u {vdd})
-vgain0    gain0in  0        pwl(0 0 560u 0 560.002u {vdd} 600u {vdd} 600.002u 0)
-vdrstep   sensor_dr 0       pwl(0 0 680u 0 681u 1000)
+vgain1    gain1in  0        pwl(0 {vdd} {tread + 20u} {vdd} {tread + 20.002u} 0
++                           {tread + 110u} 0 {tread + 110.002u} {vdd})
+vgain0    gain0in  0        pwl(0 0 {tread + 20u} 0 {tread + 20.002u} {vdd}
++                           {tread + 70u} {vdd} {tread + 70.002u} 0)
+vdrstep   sensor_dr 0       pwl(0 0 {tread + 150u} 0 {tread + 151u} 1000)
+vtread    treadlevel 0      {tread}
 xbufclk   clkin    0 0 vddb vddb clk      sky130_fd_sc_hd__buf_2
 xbufpd    pdin     0 0 vddb vddb pd       sky130_fd_sc_hd__buf_2
 xbufg1    gain1in  0 0 vddb vddb gain1    sky130_fd_sc_hd__buf_2
 xbufg0    gain0in  0 0 vddb vddb gain0    sky130_fd_sc_hd__buf_2
-xbufw4    0        0 0 vddb vddb wait4    sky130_fd_sc_hd__buf_2
-xbufw3    0        0 0 vddb vddb wait3    sky130_fd_sc_hd__buf_2
-xbufw2    0        0 0 vddb vddb wait2    sky130_fd_sc_hd__buf_2
-xbufw1    vddb     0 0 vddb vddb wait1    sky130_fd_sc_hd__buf_2
-xbufw0    0        0 0 vddb vddb wait0    sky130_fd_sc_hd__buf_2
+vwait4    wait4in  0        {vdd * (floor(wait / 16) - 2 * floor(wait / 32))}
+vwait3    wait3in  0        {vdd * (floor(wait / 8) - 2 * floor(wait / 16))}
+vwait2    wait2in  0        {vdd * (floor(wait / 4) - 2 * floor(wait / 8))}
+vwait1    wait1in  0        {vdd * (floor(wait / 2) - 2 * floor(wait / 4))}
+vwait0    wait0in  0        {vdd * (wait - 2 * floor(wait / 2))}
+xbufw4    wait4in  0 0 vddb vddb wait4    sky130_fd_sc_hd__buf_2
+xbufw3    wait3in  0 0 vddb vddb wait3    sky130_fd_sc_hd__buf_2
+xbufw2    wait2in  0 0 vddb vddb wait2    sky130_fd_sc_hd__buf_2
+xbufw1    wait1in  0 0 vddb vddb wait1    sky130_fd_sc_hd__buf_2
+xbufw0    wait0in  0 0 vddb vddb wait0    sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------
 * Channel, outputs into a pad-like load
@@ -65,14 +76,26 @@ bpdlevel   pdlevel   0  v = v(pd) / v(vdd)
 bdonelevel donelevel 0  v = v(done) / v(vdd)
 boutput    output    0  v = v(outp) - v(outn)
 
+* reltol = 1e-3 moved the gain-8 residual by 0.08 mV against 1e-4
 .option method=gear reltol=1e-4
+.tran 50n {tend}
 
 .control
 set num_threads=1
-save v(output) v(sens) v(pdlevel) v(donelevel) v(err) i(vsupply)
+save v(treadlevel) v(output) v(sens) v(pdlevel) v(donelevel) v(err) i(vsupply)
 +    v(dac7) v(dac6) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0)
 +    v(bias6) v(bias5) v(bias4) v(bias3) v(bias2) v(bias1) v(bias0)
-tran 50n 720u
+run
+let t0 = v(treadlevel)[0]
+let t1 = t0 + 20u
+let t2 = t0 + 55u
+let t3 = t0 + 70u
+let t4 = t0 + 95u
+let t5 = t0 + 110u
+let t6 = t0 + 135u
+let t7 = t0 + 150u
+let t8 = t0 + 175u
+let t9 = t0 + 190u
 
 * Wake-up
 meas tran tpd   when v(pdlevel)=0.5 fall=1
@@ -80,25 +103,25 @@ meas tran tdone when v(donelevel)=0.5 rise=1
 let wake_us = (tdone - tpd) * 1e6
 
 * Residual at each gain, input-referred
-meas tran out128 avg v(output) from=530u to=550u
-meas tran out32  avg v(output) from=585u to=600u
-meas tran out8   avg v(output) from=625u to=640u
+meas tran out128 avg v(output) from=$&t0 to=$&t1
+meas tran out32  avg v(output) from=$&t2 to=$&t3
+meas tran out8   avg v(output) from=$&t4 to=$&t5
 let residual_mv = abs(out128) / 128 * 1e3
-if abs(out32) / 32 * 1e3 > residual_mv
+if abs(out32) / 32 * 1e3 gt residual_mv
   let residual_mv = abs(out32) / 32 * 1e3
 end
-if abs(out8) / 8 * 1e3 > residual_mv
+if abs(out8) / 8 * 1e3 gt residual_mv
   let residual_mv = abs(out8) / 8 * 1e3
 end
 
 * dR step at gain 128
-meas tran before avg v(output) from=665u to=680u
-meas tran after  avg v(output) from=705u to=720u
-meas tran vsens  avg v(sens)      from=665u to=680u
+meas tran before avg v(output) from=$&t6 to=$&t7
+meas tran after  avg v(output) from=$&t8 to=$&t9
+meas tran vsens  avg v(sens)      from=$&t6 to=$&t7
 let read_ppm = (after - before) / (128 * vsens) * 1e6
 
 * Supply current after calibration, over two clocks
-meas tran isupply avg i(vsupply) from=530u to=550u
+meas tran isupply avg i(vsupply) from=$&t0 to=$&t1
 let iactive_ua = -isupply * 1e6
 
 * Codes and flags at the end
@@ -109,10 +132,14 @@ let dac_code = (v(dac7)[last] gt 0.9) * 128 + (v(dac6)[last] gt 0.9) * 64 + (v(d
 let bias_code = (v(bias6)[last] gt 0.9) * 64 + (v(bias5)[last] gt 0.9) * 32 + (v(bias4)[last] gt 0.9) * 16 + (v(bias3)[last] gt 0.9) * 8 + (v(bias2)[last] gt 0.9) * 4 + (v(bias1)[last] gt 0.9) * 2 + (v(bias0)[last] gt 0.9)
 let err_flag = v(err)[last] gt 0.9
 
+* Readings taken before done rose would not be calibrated ones, so they are
+* left out and their rows fail as not measured
 echo "wake_us = $&wake_us"
-echo "residual_mv = $&residual_mv"
-echo "read_ppm = $&read_ppm"
-echo "iactive_ua = $&iactive_ua"
+if tdone lt t0 - 10u
+  echo "residual_mv = $&residual_mv"
+  echo "read_ppm = $&read_ppm"
+  echo "iactive_ua = $&iactive_ua"
+end
 echo "dac_code = $&dac_code"
 echo "bias_code = $&bias_code"
 echo "err_flag = $&err_flag"

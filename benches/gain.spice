@@ -27,7 +27,21 @@ gain: gm and amp gain at one setting, with the dac and sensor as sources
 
 .control
 set num_threads=1
-save v(sens) v(vam) v(outp) v(outn) v(gainvalue)
+
+* Vectors made before the first analysis outlive destroy all
+let gain_nominal = 0
+let vsens0 = 0
+let in0 = 0
+let out0 = 0
+let span = 0
+let dr_ppm = 0
+let in_high = 0
+let out_high = 0
+let in_low = 0
+let out_low = 0
+let trial = 0
+let rb_baseline = 0
+save v(sens) v(vam) v(outp) v(outn) v(gainvalue) i(vsensor)
 op
 let gain_nominal = v(gainvalue)
 destroy all
@@ -48,6 +62,12 @@ while step ge 1
   let step = step / 2
 end
 alter vindex dc = index
+
+* Rb moved so that the baseline sits at 0.70 V, the top of the calibrated range
+op
+let rb_baseline = 0.70 / i(vsensor)
+destroy all
+alter rsensor = rb_baseline
 
 * DAC code by successive approximation on the output sign
 let code = 0

@@ -27,6 +27,10 @@ noise: input noise of the channel at 10 MOhm and gain 128, codes from a search
 
 .control
 set num_threads=1
+
+* Vectors made before the first analysis outlive destroy all
+let residual_mv = 0
+let trial = 0
 save v(sens) v(vam) v(outp) v(outn)
 
 * Bias index as the calibration finds it: largest below VAM(192)
@@ -67,7 +71,9 @@ wrdata noise_vsens.data v(sens)
 let residual_mv = (v(outp) - v(outn)) / 128 * 1e3
 destroy all
 
-* ngspice gives inoise_spectrum in V/sqrt(Hz), referred to vsensor
+* ngspice gives inoise_spectrum in V/sqrt(Hz), referred to vsensor. The
+* save list of the searches would suppress the noise vectors.
+save all
 noise v(outp, outn) vsensor dec 20 1 100
 setplot noise1
 wrdata noise_input.data inoise_spectrum

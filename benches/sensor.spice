@@ -6,7 +6,7 @@
 * The change of resistance is a voltage I·dR in series with Rb, so rsensor
 * keeps the thermal noise of Rb.
 
-vsensor   sens         sensor_rb    0
+vsensor   sens         sensor_rb    dc 0 ac 1
 rsensor   sensor_rb    sensor_step  {rb}
 bsensor   sensor_step  0            v = i(vsensor) * {rb} * v(sensor_dr) * 1e-6
 csensor   sens         0            {csens}

@@ -18,6 +18,10 @@ class LoopError(Exception):
     pass
 
 
+class ShapeError(LoopError):
+    """The sweep was read, but no phase margin can be taken from it."""
+
+
 def read_loop(path):
     points = []
     with open(path) as handle:
@@ -52,9 +56,9 @@ def phase_margin(points):
     """Phase margin in degrees at the first unity crossing of |T|."""
     first = points[0][1]
     if abs(first) <= 1:
-        raise LoopError("loop gain is below 1 at the lowest frequency")
+        raise ShapeError("loop gain is below 1 at the lowest frequency")
     if first.real <= 0:
-        raise LoopError("loop gain is not positive at the lowest frequency (positive feedback or wrong sign)")
+        raise ShapeError("loop gain is not positive at the lowest frequency (positive feedback or wrong sign)")
 
     phase = [cmath.phase(first)]
     for _, value in points[1:]:
@@ -71,7 +75,7 @@ def phase_margin(points):
             crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
             crossing = math.exp(math.log(f_low) + share * (math.log(f_high) - math.log(f_low)))
             return 180.0 + math.degrees(crossing_phase), crossing
-    raise LoopError("no unity-gain crossing in the sweep")
+    raise ShapeError("no unity-gain crossing in the sweep")
 
 
 def main(argv=None):
@@ -81,6 +85,9 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
 
+    # A loop whose sweep cannot give a margin leaves its figure out, so that
+    # its row fails as not measured while the other loops of the run still
+    # print. A missing or garbled file fails the whole run.
     status = 0
     for item in args.loops:
         figure, _, files = item.partition("=")
@@ -94,6 +101,9 @@ def main(argv=None):
                 print(f"# {name}: {margin:.2f} deg at {crossing:.4g} Hz")
                 results.append(margin)
             print(f"{figure} = {min(results):.3f}")
+        except ShapeError as error:
+            print(f"# {figure} not measured: {error}")
+            print(f"phase_margin: {figure}: {error}", file=sys.stderr)
         except (OSError, LoopError) as error:
             print(f"phase_margin: {figure}: {error}", file=sys.stderr)
             status = 1

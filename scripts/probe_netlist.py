@@ -22,7 +22,7 @@ def parse_move(text):
     return match.group(1), int(match.group(2)), match.group(3)
 
 
-def probe_copy(netlist, subckt, new_name, moves):
+def probe_copy(netlist, subckt, new_name, moves, expose=()):
     lines = netlist.splitlines()
     header = None
     for index, line in enumerate(lines):
@@ -39,26 +39,40 @@ def probe_copy(netlist, subckt, new_name, moves):
     pending = {instance: (terminal, port) for instance, terminal, port in moves}
     if len(pending) != len(moves):
         raise ProbeError("an instance is moved twice")
+    for net in expose:
+        if net in ports or net in new_ports:
+            raise ProbeError(f"net {net} is already a port")
+        new_ports.append(net)
+    moved_to = {port for _, port in pending.values()}
+    for port in sorted(moved_to):
+        if port in ports or port in new_ports:
+            raise ProbeError(f"port {port} already exists")
+    new_ports.extend(port for port in dict.fromkeys(port for _, _, port in moves))
+    body_nets = set()
     output = list(lines)
     output[header] = " ".join([".subckt", new_name] + ports)
 
     index = header + 1
     while index < len(lines) and not lines[index].lower().startswith(".ends"):
         fields = lines[index].split()
+        if fields and not fields[0].startswith(("*", "+", ".")):
+            body_nets.update(field for field in fields[1:] if "=" not in field)
         if fields and fields[0] in pending:
             terminal, port = pending.pop(fields[0])
-            if terminal < 1 or terminal >= len(fields):
+            # nodes come before the model or subcircuit name and the parameters
+            nodes = [field for field in fields[1:] if "=" not in field][:-1]
+            if terminal < 1 or terminal > len(nodes):
                 raise ProbeError(f"{fields[0]} has no terminal {terminal}")
-            if port in ports or port in new_ports:
-                raise ProbeError(f"port {port} already exists")
             fields[terminal] = port
-            new_ports.append(port)
             output[index] = " ".join(fields)
         index += 1
     if index == len(lines):
         raise ProbeError(f"subcircuit {subckt} has no .ends")
     if pending:
         raise ProbeError(f"instances not found: {', '.join(sorted(pending))}")
+    for net in expose:
+        if net not in body_nets:
+            raise ProbeError(f"net {net} is not in {subckt}")
 
     output[header] += " " + " ".join(new_ports)
     body = output[header:index + 1]
@@ -72,11 +86,13 @@ def main(argv=None):
     parser.add_argument("new_name")
     parser.add_argument("output")
     parser.add_argument("moves", nargs="+", help="INSTANCE:TERMINAL=PORT, terminal 1 is the first node")
+    parser.add_argument("--expose", action="append", default=[], help="internal net to add as a port")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist) as handle:
             text = handle.read()
-        copy = probe_copy(text, args.subckt, args.new_name, [parse_move(move) for move in args.moves])
+        copy = probe_copy(text, args.subckt, args.new_name,
+                          [parse_move(move) for move in args.moves], args.expose)
     except (OSError, ProbeError) as error:
         print(f"probe_netlist: {error}", file=sys.stderr)
         return 1

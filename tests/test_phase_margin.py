@@ -99,3 +99,14 @@ def test_garbled_files_fail(tmp_path, text):
 
 def test_missing_file_fails(tmp_path):
     assert phase_margin.main(["pm_x_deg=none", "--dir", str(tmp_path)]) == 1
+
+
+def test_undecided_loop_leaves_its_figure_out(tmp_path, capsys):
+    write(tmp_path / "good", two_pole(1000, 1e3, 1e7))
+    write(tmp_path / "flipped", two_pole(1000, 1e3, 1e6, sign=-1))
+    status = phase_margin.main(["pm_a_deg=good", "pm_b_deg=flipped", "pm_c_deg=good,flipped",
+                                "--dir", str(tmp_path)])
+    out = capsys.readouterr().out
+    figures = [line.split(" = ")[0] for line in out.splitlines() if not line.startswith("#")]
+    assert status == 0
+    assert figures == ["pm_a_deg"]

@@ -37,6 +37,21 @@ def test_gates_move_to_new_ports():
     assert "other" not in copy
 
 
+def test_shared_port_and_exposed_net():
+    copy = probe_netlist.probe_copy(NETLIST, "amp", "amp_probe",
+                                    [("XMINP", 2, "probe"), ("XMINN", 2, "probe")],
+                                    expose=["tail"])
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt amp_probe vdd vss iop ion outp outn tail probe"
+    assert lines[1].split()[2] == "probe"
+    assert lines[3].split()[2] == "probe"
+
+
+def test_missing_exposed_net_fails():
+    with pytest.raises(probe_netlist.ProbeError, match="not in amp"):
+        probe_netlist.probe_copy(NETLIST, "amp", "amp_probe", [("XMINP", 2, "p")], expose=["nothere"])
+
+
 def test_drain_terminal_moves():
     copy = probe_netlist.probe_copy(NETLIST, "amp", "amp_probe", [("XRD", 2, "probe_r")])
     assert "XRD outp probe_r vss" in copy
@@ -47,6 +62,7 @@ def test_drain_terminal_moves():
     ([("XMINP", 9, "p")], "no terminal"),
     ([("XMINP", 2, "iop")], "already exists"),
     ([("XMINP", 2, "p"), ("XMINP", 3, "q")], "moved twice"),
+    ([("XRD", 4, "p")], "no terminal"),
 ])
 def test_bad_moves_fail(moves, message):
     with pytest.raises(probe_netlist.ProbeError, match=message):

@@ -696,7 +696,7 @@ C {lab_pin.sym} 820 850 0 1 {name=l_MON_S sig_type=std_logic lab=vdd}
 N 800 880 820 880 {lab=vdd}
 C {lab_pin.sym} 820 880 0 1 {name=l_MON_B sig_type=std_logic lab=vdd}
 T {fixed source 2 uA, long L for noise} 740 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 880 0 0 {name=MKP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 880 0 0 {name=MKP
 W=4
 L=4
 nf=1
@@ -707,7 +707,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 N 1060 910 1080 910 {lab=iop}
 C {lab_pin.sym} 1080 910 0 1 {name=l_MKP_D sig_type=std_logic lab=iop}
@@ -717,7 +717,7 @@ N 1060 850 1080 850 {lab=skp}
 C {lab_pin.sym} 1080 850 0 1 {name=l_MKP_S sig_type=std_logic lab=skp}
 N 1060 880 1080 880 {lab=vdd}
 C {lab_pin.sym} 1080 880 0 1 {name=l_MKP_B sig_type=std_logic lab=vdd}
-T {CM trim source 0.5 uA, small gate for a fast vgp} 1000 950 0 0 0.15 0.15 {}
+T {CM trim source 0.5 uA, lvt for vgp headroom at ss} 1000 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 880 0 0 {name=RKP
 L=400
 model=res_high_po_0p35
@@ -730,7 +730,7 @@ C {lab_pin.sym} 1300 930 1 0 {name=l_RKP_M sig_type=std_logic lab=skp}
 N 1280 880 1260 880 {lab=vss}
 C {lab_pin.sym} 1260 880 0 0 {name=l_RKP_B sig_type=std_logic lab=vss}
 T {trim degeneration, flicker and loop gain} 1260 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 880 0 0 {name=MKN
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 880 0 0 {name=MKN
 W=4
 L=4
 nf=1
@@ -741,7 +741,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 N 1580 910 1600 910 {lab=ion}
 C {lab_pin.sym} 1600 910 0 1 {name=l_MKN_D sig_type=std_logic lab=ion}
@@ -751,7 +751,7 @@ N 1580 850 1600 850 {lab=skn}
 C {lab_pin.sym} 1600 850 0 1 {name=l_MKN_S sig_type=std_logic lab=skn}
 N 1580 880 1600 880 {lab=vdd}
 C {lab_pin.sym} 1600 880 0 1 {name=l_MKN_B sig_type=std_logic lab=vdd}
-T {CM trim source 0.5 uA, small gate for a fast vgp} 1520 950 0 0 0.15 0.15 {}
+T {CM trim source 0.5 uA, lvt for vgp headroom at ss} 1520 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1820 880 0 0 {name=RKN
 L=400
 model=res_high_po_0p35
@@ -874,7 +874,7 @@ C {lab_pin.sym} 1080 1130 0 1 {name=l_MCT_S sig_type=std_logic lab=vss}
 N 1060 1100 1080 1100 {lab=vss}
 C {lab_pin.sym} 1080 1100 0 1 {name=l_MCT_B sig_type=std_logic lab=vss}
 T {CMFB tail 1 uA} 1000 1170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1100 0 0 {name=MDA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1100 0 0 {name=MDA
 W=4
 L=4
 nf=1
@@ -885,7 +885,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 N 1320 1130 1340 1130 {lab=da}
 C {lab_pin.sym} 1340 1130 0 1 {name=l_MDA_D sig_type=std_logic lab=da}
@@ -908,7 +908,7 @@ C {lab_pin.sym} 1560 1150 1 0 {name=l_RDA_M sig_type=std_logic lab=sda}
 N 1540 1100 1520 1100 {lab=vss}
 C {lab_pin.sym} 1520 1100 0 0 {name=l_RDA_B sig_type=std_logic lab=vss}
 T {as RDB} 1520 1170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 1100 0 0 {name=MDB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1100 0 0 {name=MDB
 W=4
 L=4
 nf=1
@@ -919,7 +919,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 N 1840 1130 1860 1130 {lab=vgp}
 C {lab_pin.sym} 1860 1130 0 1 {name=l_MDB_D sig_type=std_logic lab=vgp}

@@ -38,30 +38,92 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The table below is copied from `build/signoff/channel/` of the last CI run.
-Every figure comes from the schematic (xschem netlists of the leaf blocks and
-the synthesised logic as kit cells). Rows that are not met, or whose bench is
-not built yet, are listed in `signoff/pending`.
+The table below is taken from `spec/table.md` of a whole `signoff run
+signoff/channel.toml` on this tree (19 min 13 s with six cores, 105 CPU
+minutes). Every figure comes from the schematic: the xschem netlists of the
+five blocks with estimated wire loads, and the logic as kit cells in the
+power-down bench and as RTL in d_cosim in the channel bench. "Where" names
+the corner and parameters of the worst figure. Missed and unmeasured rows
+stand in `signoff/pending` with their reasons.
 
-| Row | Figure | Limit | Source |
-|-----|--------|-------|--------|
-| bias_window | biaswin.margin_mv | ≥ 0 mV | not run in CI yet |
+| Row | Limit | Worst | Where | Status |
+|-----|-------|-------|-------|--------|
+| bias_window | at least 0 mV | 26.99 mV | ff | met |
+| residual | at most 0.6 mV | 0.375 mV | ss, 1 MOhm | met |
+| residual_mismatch | at most 0.6 mV | 0.409 mV | tt, sample 4 | met |
+| resolution | at most 300 ppm | 2316 ppm | ss | missed |
+| gain_error | at most 3 % | 1.087 % | ss, gain 8 | met |
+| gain_error_mismatch | at most 3 % | 98.5 % | tt, gain 8, sample 1 | missed |
+| wake_up | at most 500 us | 472 us | every corner | met |
+| active_current | at most 120 uA | 68.5 uA | tt | met |
+| powerdown_current | at most 1 uA | 0.170 uA | ff | met |
+| function_tt | 950 to 1050 ppm | 985.2 ppm | tt | met |
+| function | 950 to 1050 ppm | 983.7 ppm | ff | met |
+| stability_signal | at least 45 deg | 58.6 deg | ff, gain 8 | met |
+| stability_cmfb_gm | at least 45 deg | 56.2 deg | ff | met |
+| stability_cmfb_amp | at least 45 deg | 79.6 deg | tt | met |
+| stability_local | at least 45 deg | 58.2 deg | ff | met |
+| startup | at most 50 us | 49.6 us | ff | met |
+| logic_reset | at most 0 | 0 | Icarus, gate level | met |
+| model_agreement, logic_bench, flow rows | | not measured | | not built |
+| resolution_stretch (stretch) | at most 200 ppm | 2316 ppm | ss | missed |
 
-## 3 Use
+The project adds rows of its own for cases that the rows above would not
+see.
+
+| Row | Limit | Worst | Where | Status |
+|-----|-------|-------|-------|--------|
+| residual_settle (1.091 MOhm, 10 pF) | at most 0.6 mV | 0.387 mV | ff | met |
+| open_sensor, shorted_sensor | err high, bias code 0 | err 1, code 0 | tt | met |
+| stability rows at gains 8 and 32 | at least 45 deg | 58.2 deg | ff, gain 32 | met |
+| dac_step | at most 0.83 mV | 0.874 mV | ff | missed |
+| dac_step_mismatch | at most 0.83 mV | 1.007 mV | tt, sample 2 | missed |
+
+The planted faults (`tests/faults/`) were both caught in the same run.
+
+## 3 Calibration
+
+After pd falls the logic waits six clocks, searches the bias index at DAC
+code 192, confirms it at code 0 and then sets the DAC code by successive
+approximation with half low. half rises after the last bit, done rises and
+amp_gain takes the gain pins. An open or shorted sensor ends with err and done
+high and the bias index at 0. The wait pins set the clocks allowed for each
+bias decision, which must cover the sensor's Rb·C.
+
+| Pin        | Direction | Range or level                                     |
+|------------|-----------|----------------------------------------------------|
+| vdd, vss   | supply    | 1.62 to 1.98 V, 0 to 70 C                          |
+| ibias      | input     | 60 nA into the pin, flows to vss also in power-down |
+| vref       | input     | 0.55 V through at most 100 Ohm                     |
+| clk        | input     | 100 kHz                                            |
+| pd         | input     | high is off, and must be high while vdd ramps      |
+| wait[4:0]  | input     | clocks per bias decision, 0 counts as 1            |
+| gain[1:0]  | input     | 00 is 8, 01 is 32, 10 and 11 are 128               |
+| sens       | analog    | sensor, 60 kOhm to 10 MOhm with 5 pF               |
+| outp, outn | output    | vdd/2 ± 0.5 V                                      |
+| done, err  | output    | calibration finished, no valid bias index found    |
+| bias[6:0], dac[7:0] | output | stored codes; Rb follows from both           |
+
+## 4 Use
 
 Two commands are needed on a fresh machine, from the project's root.
 
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | Netlists the blocks, synthesises the logic and runs the whole channel at tt  |
-| `make test` | Builds everything, runs pytest and `signoff run` on every configuration      |
+| `make`      | Netlists the blocks, synthesises the logic and runs the whole channel at tt and 1 MOhm (about 8 minutes) |
+| `make test` | Builds everything, runs pytest and `signoff run` on every configuration, and prints `signoff/pending` |
 
-`.ci/run` installs what the tests need and calls `make test`.
+`.ci/run` installs what the tests need and calls `make test`. The whole
+sign-off run takes about 20 minutes on 8 cores and about 105 CPU minutes in
+all, most of them in the eleven whole-channel transients of 7 to 8 minutes
+each. `make settle-slow` runs the channel at 8.6 MOhm with 10 pF and a wait
+of 24 clocks, about 2.5 ms of transient, which is too long for CI.
 
-## 4 Tools
+## 5 Tools
 
 The project needs the sign-off command `signoff`, with xschem, Yosys (with
-`read_slang`), ngspice and the SKY130 PDK under `$PDK_ROOT`. `signoff run`
+`read_slang`), Icarus Verilog, ngspice with its d_cosim code model and the
+SKY130 PDK under `$PDK_ROOT`. `signoff run`
 judges every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`, which CI prints.
