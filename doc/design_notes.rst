@@ -242,7 +242,65 @@ bias-window margin is 28.3 to 30.4 mV. Four failures were met on the way:
   threshold over temperature. Trimming by unit count holds the step into it
   between 1.11 and 1.14.
 
-The design is not in the channel yet, because IR takes 54 to 98 us to settle
-after pd falls, against the 50 us of the start-up row. Its reference follower
-loop starts from a power-down level 0.37 V away from its working point and
-rings. Its minimum-length logic also leaks 156 nA at ff.
+IR first took 54 to 98 us to settle after pd falls, against the 50 us of the
+start-up row, because the reference follower loop started from a power-down
+level 0.37 V away from its working point and rang. In power-down the base
+current now runs through a replica that holds the follower's gate and the
+reference drain at their active levels, and the follower carries four times
+its former current with a larger compensation capacitor, which brings the
+settling to 14 to 29 us over the corners. Its minimum-length logic leaked
+156 nA at ff, all of it in the PMOS devices, which are now at L = 0.5
+(0.3 nA).
+
+The design is kept as ``xschem/expbias_lownoise.sch``, written by
+``scripts/gen_expbias_lownoise.py``, and is not in the channel yet. At ss the
+bias-window sweep lands at index 31 on a point with the follower's gate at
+0.77 V instead of about 1.02 V. Its device currents do not balance there, so
+it is an unsettled transient fallback of ngspice's operating point (Newton,
+gmin and source stepping all fail), not a DC state. A start-up injector into
+either node of the follower loop made the ss sweep worse (10 to 13 wrong
+indices), and a longer transient fallback (optran up to 200 us) did not
+remove the point. Its bias sinks are also 5.4 % low at ff.
+
+1.11 Operating point of the stability bench
+-------------------------------------------
+
+At ss and gain 8 the stability bench's operating point converged only
+through ngspice's transient fallback, after gmin and source stepping failed,
+and signoff notes that a node may then float or be unsettled. The margins of
+that run (signal loop 75 degrees, common-mode loops above 80 degrees) rest
+on that point. The other corners and gains converged by gmin stepping.
+
+2 Long runs outside CI
+======================
+
+``make settle-slow`` runs the channel bench at tt with Rb = 8.6 MOhm, 10 pF
+on sens and a wait of 24 clocks, where sens lags most after the last bias
+step. On the schematic it calibrated in 2452 us, with the final bias code
+held for 2·wait more clocks before the first decision of the successive
+approximation, and left a residual of 0.302 mV (limit 0.6 mV). The run took
+13 min 44 s on one core. Its read of the dR step (293 ppm) does not apply,
+because Rb·C is 86 us and the read window opens 25 us after the step.
+
+1.12 Common-mode range of the second stage under mismatch
+---------------------------------------------------------
+
+In mismatch sample 1 at tt the gain error was 98.5 % at gain 8 and 32 % at
+gain 128. The first stage takes its load current from the replica, and the
+common-mode loop steers only the small remainder through MCMLP and MCMLN,
+between 0 and about 1.1 uA in all. The mismatch between the tail and the
+loads needed about 1.08 uA, so the output common mode railed at 1.79 V, the
+input pair went into triode, Rd pulled iop and ion up to between 1.0 and
+1.65 V and the transconductor's trim shut off. The DAC search of the gain
+bench then read the wrong sign. MCMLP and MCMLN were doubled to W = 0.84,
+which doubles the range, and the fixed loads were narrowed to W = 5.6 to
+keep the loop centred. Sample 1 now gives 0.30 % at gain 8 and 0.45 % at
+gain 128. Three or four times the transconductor's trim range had not
+helped (34.7 % and 24.6 %).
+
+Sample 4 gives 2.0 to 2.1 % at every gain, with the output common mode 70 mV
+below vcm. Its copy ratio matches to 0.1 %, and the likely cause, the
+mismatch of the two units of Rs, has not been measured.
+
+The sample showed only under signoff, whose ngspice start-up file sets
+ngbehavior=hsa. The same deck in plain ngspice gave 0.44 %.

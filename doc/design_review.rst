@@ -54,8 +54,8 @@ open because that run does not exist yet.
      - Plain pair with gm·Rs of 30 gave Gm 6.3 % low.
      - blocks gain error
      - Flipped voltage follower around each input device.
-     - ``gain_error`` and ``stability_local`` rows (met on the schematic);
-       ``gain_error_mismatch`` is pending.
+     - ``gain_error``, ``gain_error_mismatch`` and ``stability_local`` rows
+       (met on the schematic).
    * - R6
      - Tail and output source noise referred as i·Rs was left out (352 ppm).
      - blocks resolution
@@ -119,8 +119,8 @@ more clocks before the first decision of the successive approximation.
        and the SAR's MSB sees Vsens still 0.9 to 2 mV high.
      - risks residual
      - The final bias code is held 2·wait more clocks before the SAR.
-     - ``residual_settle`` row at 1.091 MOhm with 10 pF; the run at
-       8.6 MOhm is the make target ``settle-slow``.
+     - ``residual_settle`` row at 1.091 MOhm with 10 pF (0.387 mV worst);
+       the make target ``settle-slow`` at 8.6 MOhm (0.302 mV at tt).
    * - S2
      - A 0.3 % heavy MSB leaves a 1.08 mV gap at the major carry.
      - risks residual

@@ -39,7 +39,7 @@ The signal path and the calibration loop are shown below.
 ## 2 Results
 
 The table below is taken from `spec/table.md` of a whole `signoff run
-signoff/channel.toml` on this tree (19 min 13 s with six cores, 105 CPU
+signoff/channel.toml` on this tree (15 min 6 s on 8 cores, 100 CPU
 minutes). Every figure comes from the schematic: the xschem netlists of the
 five blocks with estimated wire loads, and the logic as kit cells in the
 power-down bench and as RTL in d_cosim in the channel bench. "Where" names
@@ -50,18 +50,18 @@ stand in `signoff/pending` with their reasons.
 |-----|-------|-------|-------|--------|
 | bias_window | at least 0 mV | 26.99 mV | ff | met |
 | residual | at most 0.6 mV | 0.375 mV | ss, 1 MOhm | met |
-| residual_mismatch | at most 0.6 mV | 0.409 mV | tt, sample 4 | met |
+| residual_mismatch | at most 0.6 mV | 0.368 mV | tt, sample 4 | met |
 | resolution | at most 300 ppm | 2316 ppm | ss | missed |
-| gain_error | at most 3 % | 1.087 % | ss, gain 8 | met |
-| gain_error_mismatch | at most 3 % | 98.5 % | tt, gain 8, sample 1 | missed |
+| gain_error | at most 3 % | 1.083 % | ss, gain 8 | met |
+| gain_error_mismatch | at most 3 % | 2.108 % | tt, gain 8, sample 4 | met |
 | wake_up | at most 500 us | 472 us | every corner | met |
-| active_current | at most 120 uA | 68.5 uA | tt | met |
+| active_current | at most 120 uA | 68.4 uA | tt | met |
 | powerdown_current | at most 1 uA | 0.170 uA | ff | met |
 | function_tt | 950 to 1050 ppm | 985.2 ppm | tt | met |
 | function | 950 to 1050 ppm | 983.7 ppm | ff | met |
-| stability_signal | at least 45 deg | 58.6 deg | ff, gain 8 | met |
-| stability_cmfb_gm | at least 45 deg | 56.2 deg | ff | met |
-| stability_cmfb_amp | at least 45 deg | 79.6 deg | tt | met |
+| stability_signal | at least 45 deg | 58.5 deg | ff, gain 8 | met |
+| stability_cmfb_gm | at least 45 deg | 56.1 deg | ff | met |
+| stability_cmfb_amp | at least 45 deg | 69.6 deg | ss | met |
 | stability_local | at least 45 deg | 58.2 deg | ff | met |
 | startup | at most 50 us | 49.6 us | ff | met |
 | logic_reset | at most 0 | 0 | Icarus, gate level | met |
@@ -114,9 +114,9 @@ Two commands are needed on a fresh machine, from the project's root.
 | `make test` | Builds everything, runs pytest and `signoff run` on every configuration, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests need and calls `make test`. The whole
-sign-off run takes about 20 minutes on 8 cores and about 105 CPU minutes in
-all, most of them in the eleven whole-channel transients of 7 to 8 minutes
-each. `make settle-slow` runs the channel at 8.6 MOhm with 10 pF and a wait
+sign-off run takes 15 to 19 minutes on 8 cores and about 100 CPU minutes in
+all, most of them in the sixteen whole-channel transients of 7 to 8 minutes
+each, so a 2-core machine needs about an hour. `make settle-slow` runs the channel at 8.6 MOhm with 10 pF and a wait
 of 24 clocks, about 2.5 ms of transient, which is too long for CI.
 
 ## 5 Tools
