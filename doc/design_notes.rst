@@ -276,7 +276,8 @@ on that point. The other corners and gains converged by gmin stepping.
 
 ``make settle-slow`` runs the channel bench at tt with Rb = 8.6 MOhm, 10 pF
 on sens and a wait of 24 clocks, where sens lags most after the last bias
-step. On the schematic it calibrated in 2452 us, with the final bias code
+step. It was run on the schematic before the common-mode range of the
+second stage was widened (section 1.12). It calibrated in 2452 us, with the final bias code
 held for 2·wait more clocks before the first decision of the successive
 approximation, and left a residual of 0.302 mV (limit 0.6 mV). The run took
 13 min 44 s on one core. Its read of the dR step (293 ppm) does not apply,

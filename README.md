@@ -114,8 +114,8 @@ Two commands are needed on a fresh machine, from the project's root.
 | `make test` | Builds everything, runs pytest and `signoff run` on every configuration, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests need and calls `make test`. The whole
-sign-off run takes 15 to 19 minutes on 8 cores and about 100 CPU minutes in
-all, most of them in the sixteen whole-channel transients of 7 to 8 minutes
+sign-off run takes 15 to 19 minutes on 8 cores (the last `.ci/run` spent
+14 min 26 s in `make test`) and about 100 CPU minutes in all, most of them in the sixteen whole-channel transients of 7 to 8 minutes
 each, so a 2-core machine needs about an hour. `make settle-slow` runs the channel at 8.6 MOhm with 10 pF and a wait
 of 24 clocks, about 2.5 ms of transient, which is too long for CI.
 
