@@ -6,8 +6,8 @@ amp_tb: amp gain, recovery, offset, kickback and currents with gm's output and t
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include amp.spice
-.include cmp.spice
+.include ../build/amp.spice
+.include ../build/cmp.spice
 
 .param vdd   = 1.8
 .param tclk  = 10u

@@ -5,8 +5,8 @@
 .temp 27
 .param vdd = 1.8
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include gm.spice
-.include amp.spice
+.include ../build/gm.spice
+.include ../build/amp.spice
 
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-14
 

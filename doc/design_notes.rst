@@ -10,7 +10,15 @@ jolt-baseline design notes
 ====================
 
 Each failure met while building the channel is kept below with its cause and
-its fix.
+its fix. Every figure in this document comes from the schematic (the xschem
+netlists with estimated wire loads), none from a model or an extracted
+layout. A block's figures come from its own bench in ``benches`` (for example
+gm_tb, dac_tb, cmp_tb, amp_tb, expbias_tb, expbias_noise, dacstep), run in
+plain ngspice at the corner named, unless the paragraph names a bench of
+``signoff sim`` (channel, gain, noise, stab, biaswin). stab_gm and stab_amp
+were loop-gain benches of one block each, which the channel's stab bench
+replaced. Figures of a state that was changed later describe that earlier
+state, as the paragraph says.
 
 1.1 Bias-window bench, base current leakage
 -------------------------------------------

@@ -12,7 +12,9 @@ jolt-baseline plan review
 The plan was read by reviewers who had no part in it, who worked concrete
 cases by hand. Each finding below was fixed in the plan before design work.
 The last column names the test or run that covers it, or says that it is still
-open because that run does not exist yet.
+open because that run does not exist yet. Figures in it come from the whole
+``signoff run`` of the channel on the schematic, unless the entry names
+another run.
 
 .. list-table::
    :header-rows: 1
