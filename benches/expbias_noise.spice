@@ -6,7 +6,6 @@ expbias_noise: sensor current noise at index 0 and Rb = 10 MOhm
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/expbias.spice
-.temp 27
 .param vdd = 1.8
 
 * ---------------------------------------------------------------------------
@@ -48,18 +47,28 @@ xloadamp  ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0
 set num_threads=1
 save all
 
+* State of the point: IR at index 0 near the base current, and sens at IR·Rb
 op
 let ir0_na = i(vir) * 1e9
 let vsens_v = v(sens)
-echo "ir0_na = $&ir0_na"
-echo "vsens_v = $&vsens_v"
+let ohm_error_mv = (v(sens) - i(vir) * 1e7) * 1e3
+let state_ok = 1
+if ir0_na lt 50 or ir0_na gt 75
+  let state_ok = 0
+end
+if abs(ohm_error_mv) gt 1
+  let state_ok = 0
+end
+echo "state_ok $&state_ok" > expbias_noise_state.data
+echo "ir0_na $&ir0_na" >> expbias_noise_state.data
+echo "vsens_v $&vsens_v" >> expbias_noise_state.data
 
+* IR noise times Rb, each device's share in the parts file
 noise v(sens) vir dec 20 1 100 1
 setplot noise2
 let ir_noise_uv = onoise_total * 1e6
 print all > expbias_noise_parts.txt
-
-echo "ir_noise_uv = $&ir_noise_uv"
+echo "ir_noise_uv $&ir_noise_uv" >> expbias_noise_state.data
 quit
 .endc
 

@@ -6,7 +6,6 @@ expbias_tb: expbias start-up, index step, bias sinks and power-down current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/expbias.spice
-.temp 27
 .param vdd = 1.8
 
 * ---------------------------------------------------------------------------
@@ -66,7 +65,7 @@ xlamp     ld_amp ld_amp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as
 
 .control
 set num_threads=1
-save i(vsupply) i(vir) v(sensor) i(vmdac) i(vmgm) i(vmamp) i(ibase) i(rbase)
+save i(vsupply) i(vir) v(sensor) i(vmdac) i(vmgm) i(vmamp)
 
 * ---------------------------------------------------------------------------
 * Index 21 at 1 MOhm, then one step up
@@ -79,10 +78,19 @@ meas tran ir22 avg i(vir) from=190u to=200u
 meas tran idac avg i(vmdac) from=140u to=150u
 meas tran igm avg i(vmgm) from=140u to=150u
 meas tran iamp avg i(vmamp) from=140u to=150u
+
+* Last time each current lies more than 1 % from its settled value
 let irerr = abs(i(vir) / ir21 - 1)
 meas tran tpd21 when irerr=0.01 fall=last from=10u to=150u
+let daccerr = abs(i(vmdac) / idac - 1)
+meas tran tdac when daccerr=0.01 fall=last from=10u to=150u
+let gmerr = abs(i(vmgm) / igm - 1)
+meas tran tgm when gmerr=0.01 fall=last from=10u to=150u
+let amperr = abs(i(vmamp) / iamp - 1)
+meas tran tamp when amperr=0.01 fall=last from=10u to=150u
 let steperr = abs(i(vir) / ir22 - 1)
 meas tran tstep when steperr=0.01 fall=last from=150u to=200u
+
 let ipd_ua = -ipd * 1e6
 let iactive_ua = -iact * 1e6
 let ir21_ua = ir21 * 1e6
@@ -91,12 +99,18 @@ let ib_dac_ua = idac * 1e6
 let ib_gm_ua = igm * 1e6
 let ib_amp_ua = iamp * 1e6
 let settle21_us = (tpd21 - 10u) * 1e6
+let sinks = vector(3)
+let sinks[0] = tdac
+let sinks[1] = tgm
+let sinks[2] = tamp
+let settle_sinks_us = (vecmax(sinks) - 10u) * 1e6
 let settle_step_us = (tstep - 150u) * 1e6
 echo "ipd_ua = $&ipd_ua"
 echo "iactive_ua = $&iactive_ua"
 echo "ir21_ua = $&ir21_ua"
 echo "step_ratio = $&step_ratio"
 echo "settle21_us = $&settle21_us"
+echo "settle_sinks_us = $&settle_sinks_us"
 echo "settle_step_us = $&settle_step_us"
 echo "ib_dac_ua = $&ib_dac_ua"
 echo "ib_gm_ua = $&ib_gm_ua"
@@ -129,8 +143,6 @@ let ir45_ua = ir45 * 1e6
 let settle45_us = (tpd45 - 10u) * 1e6
 echo "ir45_ua = $&ir45_ua"
 echo "settle45_us = $&settle45_us"
-
-
 quit
 .endc
 
