@@ -1,32 +1,43 @@
 dac_tb: dac transfer, settling, supply and power-down current, noise
-* ------------------------------------------------------------
-* dac_tb.spice
-* Transient and noise bench of the dac with its gm load
-* ------------------------------------------------------------
+* ============================================================================
+* dac_tb.spice        Transient and noise bench of the dac with its neighbours
+* ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../build/dac.spice
+.include $ROOT/build/dac.spice
+.include $ROOT/build/expbias.spice
 .param vdd = 1.8
 .param lsb = '0.2 / 256'
 
-* ------------------------------------------------------------
-* Supplies and reference
-* ------------------------------------------------------------
-vdd     vdd     0       {vdd}
-vbench  vddb    0       {vdd}
-vrefs   vrefs   0       0.55 ac 1
-rref    vrefs   vref    100
+* ---------------------------------------------------------------------------
+* Supplies, base current and reference
+* ---------------------------------------------------------------------------
+* The dac alone is on vsupply, so that iactive and ipd are its own currents.
+vsupply   vdd     0       {vdd}
+vbias     vddx    0       {vdd}
+vbench    vddb    0       {vdd}
+ibase     vddb    ibias   60n
+rbase     vddb    ibias   10g
+vrefs     vrefs   0       0.55 ac 1
+rref      vrefs   vref    100
 
-* expbias sink on ib_dac, off in pd like the real one
-iref    vddb    bref    pwl(0 1u 380u 1u 380.1u 0)
-xbref   bref bref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbsink  ib_dac bref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-rbref   bref    0       10g
+* ---------------------------------------------------------------------------
+* expbias at index 21 with a 1 MOhm sensor, receiving diodes on its other sinks
+* ---------------------------------------------------------------------------
+xbufhigh  vddb  0 0 vddb vddb high   sky130_fd_sc_hd__buf_2
+xbuflow   0     0 0 vddb vddb low    sky130_fd_sc_hd__buf_2
+xbias     vddx 0 ibias pd low high low low high high high sens
++         ib_dac_x ib_gm ib_amp expbias
+rsens     sens    0       1meg
+csens     sens    0       5p
+vmdac     ib_dac  ib_dac_x 0
+xlgm      ib_gm  ib_gm  vddx vddx sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlamp     ib_amp ib_amp vddx vddx sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Code schedule, every 20 us from 40 us
-* ------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * 0 us 192, then 0 1 127 128 192 255 with half low and again
 * with half high, 280 us 0, 300 us 128, 320 us 0, 340 us 127,
 * 360 us 128, 380 us pd high
@@ -92,9 +103,9 @@ xbuf0   sdac0 0 0 vddb vddb d0   sky130_fd_sc_hd__buf_2
 xbufh   shalf 0 0 vddb vddb dh   sky130_fd_sc_hd__buf_2
 xbufp   spd   0 0 vddb vddb pd   sky130_fd_sc_hd__buf_2
 
-* ------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Device under test and gm input gate
-* ------------------------------------------------------------
+* ---------------------------------------------------------------------------
 xdut    vdd 0 vref ib_dac pd d7 d6 d5 d4 d3 d2 d1 d0 dh vam dac
 
 vgms    gms     0       1.2
@@ -107,20 +118,37 @@ cload   vam     0       50f
 .control
 set num_threads=1
 
-* ------------------------------------------------------------
-* Noise at code 192, 1 Hz to 100 Hz
-* ------------------------------------------------------------
+* ---------------------------------------------------------------------------
+* Operating point at code 192, then noise from 1 Hz to 100 Hz
+* ---------------------------------------------------------------------------
+* The noise figure is left out when the point that .noise linearises about
+* has the wrong bias current or an open loop.
+op
+let op_ib_dac_ua = i(vmdac) * 1e6
+let op_hold_mv = abs(v(xdut.sum) - v(vref)) * 1e3
+echo "op_ib_dac_ua = $&op_ib_dac_ua"
+echo "op_hold_mv = $&op_hold_mv"
+set state_ok = 0
+if (op_ib_dac_ua gt 0.6) & (op_ib_dac_ua lt 1.6) & (op_hold_mv lt 5)
+  set state_ok = 1
+end
+
 noise v(vam) vrefs dec 20 1 100
 setplot noise2
 let noise_uv = onoise_total * 1e6
-echo "noise_uv = $&noise_uv"
+if $state_ok = 1
+  echo "noise_uv = $&noise_uv"
+else
+  echo "state_error = 1"
+end
 
-* ------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Transient
-* ------------------------------------------------------------
-save v(vam) i(vdd) v(vref)
+* ---------------------------------------------------------------------------
+save v(vam) i(vsupply) v(vref) i(vmdac)
 tran 10n 400u
-meas tran iact avg i(vdd) from=30u to=40u
+meas tran iact avg i(vsupply) from=30u to=40u
+meas tran idac avg i(vmdac) from=30u to=40u
 meas tran v0 avg v(vam) from=58u to=60u
 meas tran v1 avg v(vam) from=78u to=80u
 meas tran v127 avg v(vam) from=98u to=100u
@@ -136,11 +164,11 @@ meas tran h255 avg v(vam) from=278u to=280u
 meas tran vup avg v(vam) from=318u to=320u
 meas tran vdown avg v(vam) from=338u to=340u
 meas tran vcarry avg v(vam) from=378u to=380u
-meas tran ipd avg i(vdd) from=390u to=400u
+meas tran ipd avg i(vsupply) from=390u to=400u
 meas tran vpd avg v(vam) from=390u to=400u
 meas tran vr avg v(vref) from=58u to=60u
 
-* settling after 0 to 128, 128 to 0 and 127 to 128
+* Settling after 0 to 128, 128 to 0 and 127 to 128
 let lsb = 0.2 / 256
 let errup = abs(v(vam) - vup) / lsb
 let errdown = abs(v(vam) - vdown) / lsb
@@ -177,7 +205,9 @@ let err8_carry_lsb = ecarry
 let iactive_ua = -iact * 1e6
 let ipd_ua = -ipd * 1e6
 let vam_pd_v = vpd
+let ib_dac_ua = idac * 1e6
 
+echo "ib_dac_ua = $&ib_dac_ua"
 echo "vam0_v = $&vam0_v"
 echo "vam192_v = $&vam192_v"
 echo "vam255_v = $&vam255_v"
