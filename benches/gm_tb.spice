@@ -1,171 +1,354 @@
-* gm_tb.spice  gm with the amp as load: Gm, linearity, current, noise
-* ------------------------------------------------------------------------------
+gm_tb: gm fed by expbias and dac, loaded by amp and cmp: Gm against 1/Rs, currents, noise
+* ============================================================================
+* gm_tb.spice         Transconductor between its real neighbours
+* ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd = 1.8
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../build/gm.spice
-.include ../build/amp.spice
+.include $ROOT/build/expbias.spice
+.include $ROOT/build/dac.spice
+.include $ROOT/build/gm.spice
+.include $ROOT/build/amp.spice
+.include $ROOT/build/cmp.spice
 
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-14
-
-* ------------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Parameters
-* ------------------------------------------------------------------------------
-.param vsens   = 0.70
-.param vam0    = 0.65
-.param vfs8    = 0.125
-.param vfs128  = 5m
-.param tpd     = 30u
-.param tseg    = 40u
-.param t1      = {tpd + tseg}
-.param t2      = {tpd + 2 * tseg}
-.param t3      = {tpd + 3 * tseg}
-.param t4      = {tpd + 4 * tseg}
+* ---------------------------------------------------------------------------
+.param vdd      = 1.8
+.param baseline = 0.70
+.param rb       = 1meg
+.param csens    = 5p
+.param span     = 0.125
+.param tpd      = 20u
+.param tsettle  = 120u
+.param tseg     = 30u
+.param t0       = {tpd + tsettle}
 
-* ------------------------------------------------------------------------------
-* Supplies, bias and digital pins
-* ------------------------------------------------------------------------------
-vsup   vdd   0 {vdd}
-vss    vss   0 0
-vgm8   vdd   vdd_gm8   0
-vgm128 vdd   vdd_gm128 0
+* Bias index nearest below the baseline at rb, and the DAC code at it
+.param index  = {max(0, min(59, floor(ln(baseline / (rb * 60n)) / ln(1.121))))}
+.param coarse = {min(floor(index / 14), 2)}
+.param fine   = {index - 14 * coarse}
+.param code   = {max(0, min(255, floor((baseline - 0.55) / 0.2 * 256 + 0.5)))}
 
-vpd    pd_in 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
-xbpd   pd_in vss vss vdd vdd pd sky130_fd_sc_hd__buf_2
-vlow   low   0 0
-vhigh  high  0 {vdd}
-xbg81  low  vss vss vdd vdd g8_1   sky130_fd_sc_hd__buf_2
-xbg80  low  vss vss vdd vdd g8_0   sky130_fd_sc_hd__buf_2
-xbg71  high vss vss vdd vdd g128_1 sky130_fd_sc_hd__buf_2
-xbg70  low  vss vss vdd vdd g128_0 sky130_fd_sc_hd__buf_2
+* ---------------------------------------------------------------------------
+* Supplies, base current and reference
+* ---------------------------------------------------------------------------
+vsupply   vdd      0        {vdd}
+vgmsup    vdd      vdd_gm   0
+vbench    vddb     0        {vdd}
+ibase     vddb     ibias    60n
+rbase     vddb     ibias    10g
+vrefin    refin    0        0.55
+rref      refin    vref     100
 
-* expbias sinks, off in power-down
-ibgm8   ib_gm8   0 PWL(0 0 {tpd} 0 {tpd + 100n} 1u)
-ibam8   ib_amp8  0 PWL(0 0 {tpd} 0 {tpd + 100n} 1u)
-ibgm128 ib_gm128 0 PWL(0 0 {tpd} 0 {tpd + 100n} 1u)
-ibam128 ib_amp128 0 PWL(0 0 {tpd} 0 {tpd + 100n} 1u)
+* ---------------------------------------------------------------------------
+* Pins through kit buffers
+* ---------------------------------------------------------------------------
+vsb6      sb6      0        {coarse > 1.5 ? vdd : 0}
+vsb5      sb5      0        {(coarse > 0.5 && coarse < 1.5) ? vdd : 0}
+vsb4      sb4      0        {(floor(fine / 16) - 2 * floor(fine / 32)) > 0.5 ? vdd : 0}
+vsb3      sb3      0        {(floor(fine / 8) - 2 * floor(fine / 16)) > 0.5 ? vdd : 0}
+vsb2      sb2      0        {(floor(fine / 4) - 2 * floor(fine / 8)) > 0.5 ? vdd : 0}
+vsb1      sb1      0        {(floor(fine / 2) - 2 * floor(fine / 4)) > 0.5 ? vdd : 0}
+vsb0      sb0      0        {(fine - 2 * floor(fine / 2)) > 0.5 ? vdd : 0}
+vsd7      sd7      0        {(floor(code / 128) - 2 * floor(code / 256)) > 0.5 ? vdd : 0}
+vsd6      sd6      0        {(floor(code / 64) - 2 * floor(code / 128)) > 0.5 ? vdd : 0}
+vsd5      sd5      0        {(floor(code / 32) - 2 * floor(code / 64)) > 0.5 ? vdd : 0}
+vsd4      sd4      0        {(floor(code / 16) - 2 * floor(code / 32)) > 0.5 ? vdd : 0}
+vsd3      sd3      0        {(floor(code / 8) - 2 * floor(code / 16)) > 0.5 ? vdd : 0}
+vsd2      sd2      0        {(floor(code / 4) - 2 * floor(code / 8)) > 0.5 ? vdd : 0}
+vsd1      sd1      0        {(floor(code / 2) - 2 * floor(code / 4)) > 0.5 ? vdd : 0}
+vsd0      sd0      0        {(code - 2 * floor(code / 2)) > 0.5 ? vdd : 0}
+vshalf    shalf    0        0
+vspd      spd      0        pwl(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
+vsg1      sg1      0        0
+vsg0      sg0      0        0
+vsclk     sclk     0        0
 
-* ------------------------------------------------------------------------------
-* Inputs
-* ------------------------------------------------------------------------------
-* sensor node through 1 MOhm and 5 pF, kept silent in .noise so that the
-* figure holds the gm and amp only
-vs8    s8_src 0 {vsens}
-rs8    s8_src sens8 1meg noisy=0
-cs8    sens8 0 5p
-vs128  s128_src 0 {vsens} ac 1
-rs128  s128_src sens128 1meg noisy=0
-cs128  sens128 0 5p
+xbufb6    sb6   0 0 vddb vddb b6     sky130_fd_sc_hd__buf_2
+xbufb5    sb5   0 0 vddb vddb b5     sky130_fd_sc_hd__buf_2
+xbufb4    sb4   0 0 vddb vddb b4     sky130_fd_sc_hd__buf_2
+xbufb3    sb3   0 0 vddb vddb b3     sky130_fd_sc_hd__buf_2
+xbufb2    sb2   0 0 vddb vddb b2     sky130_fd_sc_hd__buf_2
+xbufb1    sb1   0 0 vddb vddb b1     sky130_fd_sc_hd__buf_2
+xbufb0    sb0   0 0 vddb vddb b0     sky130_fd_sc_hd__buf_2
+xbufd7    sd7   0 0 vddb vddb d7     sky130_fd_sc_hd__buf_2
+xbufd6    sd6   0 0 vddb vddb d6     sky130_fd_sc_hd__buf_2
+xbufd5    sd5   0 0 vddb vddb d5     sky130_fd_sc_hd__buf_2
+xbufd4    sd4   0 0 vddb vddb d4     sky130_fd_sc_hd__buf_2
+xbufd3    sd3   0 0 vddb vddb d3     sky130_fd_sc_hd__buf_2
+xbufd2    sd2   0 0 vddb vddb d2     sky130_fd_sc_hd__buf_2
+xbufd1    sd1   0 0 vddb vddb d1     sky130_fd_sc_hd__buf_2
+xbufd0    sd0   0 0 vddb vddb d0     sky130_fd_sc_hd__buf_2
+xbufhalf  shalf 0 0 vddb vddb half   sky130_fd_sc_hd__buf_2
+xbufpd    spd   0 0 vddb vddb pd     sky130_fd_sc_hd__buf_2
+xbufg1    sg1   0 0 vddb vddb g1     sky130_fd_sc_hd__buf_2
+xbufg0    sg0   0 0 vddb vddb g0     sky130_fd_sc_hd__buf_2
+xbufclk   sclk  0 0 vddb vddb clkc   sky130_fd_sc_hd__buf_2
 
-* vam from 0.65 V, then 0, +full scale and -full scale differential input
-va8    a8_src 0 PWL(0 {vam0} {tpd + tseg / 2} {vam0} {tpd + tseg / 2 + 1u} {vsens}
-+                   {t1} {vsens} {t1 + 1u} {vsens - vfs8} {t2} {vsens - vfs8}
-+                   {t2 + 1u} {vsens + vfs8} {t3} {vsens + vfs8} {t3 + 1u} {vam0})
-ra8    a8_src vam8 1k
-va128  a128_src 0 PWL(0 {vam0} {tpd + tseg / 2} {vam0} {tpd + tseg / 2 + 1u} {vsens}
-+                   {t1} {vsens} {t1 + 1u} {vsens - vfs128} {t2} {vsens - vfs128}
-+                   {t2 + 1u} {vsens + vfs128} {t3} {vsens + vfs128} {t3 + 1u} {vam0})
-ra128  a128_src vam128 1k
+* ---------------------------------------------------------------------------
+* Sensor
+* ---------------------------------------------------------------------------
+* The input steps are a voltage in series with Rb, so sens moves by exactly
+* the step while IR stays at its code. vsensor is the noise input.
+vsensor   sens     sensor_rb dc 0 ac 1
+rsensor   sensor_rb sensor_step {rb}
+vstep     sensor_step 0     pwl(0 0 {t0} 0 {t0 + 1u} {span}
++                               {t0 + tseg} {span} {t0 + tseg + 1u} {-span}
++                               {t0 + 2 * tseg} {-span} {t0 + 2 * tseg + 1u} {span / 2}
++                               {t0 + 3 * tseg} {span / 2} {t0 + 3 * tseg + 1u} {-span / 2})
+csensor   sens     0        {csens}
 
-* ------------------------------------------------------------------------------
-* Devices under test
-* ------------------------------------------------------------------------------
-xgm8    vdd_gm8 vss sens8 vam8 giop8 gion8 ib_gm8 vcm8 pd gm
-vmp8    giop8 iop8 0
-vmn8    gion8 ion8 0
-xamp8   vdd vss iop8 ion8 outp8 outn8 g8_1 g8_0 ib_amp8 vcm8 pd amp
+* ---------------------------------------------------------------------------
+* Blocks
+* ---------------------------------------------------------------------------
+* vprobep and vproben carry gm's output currents into the second stage.
+xexpbias  vdd 0 ibias pd b6 b5 b4 b3 b2 b1 b0 sens ib_dac ib_gm ib_amp expbias
+xdac      vdd 0 vref ib_dac pd d7 d6 d5 d4 d3 d2 d1 d0 half vam        dac
+xgm       vdd_gm 0 sens vam gm_iop gm_ion ib_gm vcm pd                 gm
+vprobep   gm_iop   iop      0
+vproben   gm_ion   ion      0
+xamp      vdd 0 iop ion outp outn g1 g0 ib_amp vcm pd                  amp
+xcmp      vdd 0 outp outn clkc q pd                                    cmp
+xqload    q     0 0 vdd vdd qbar                                       sky130_fd_sc_hd__inv_1
 
-xgm128  vdd_gm128 vss sens128 vam128 iop128 ion128 ib_gm128 vcm128 pd gm
-xamp128 vdd vss iop128 ion128 outp128 outn128 g128_1 g128_0 ib_amp128 vcm128 pd amp
+* ---------------------------------------------------------------------------
+* Rs replica
+* ---------------------------------------------------------------------------
+* Rs is measured on a replica of gm's array (4 strings of 8 kit units) at the
+* pair-source level, 0.1 V across. It shares the corner and temperature of
+* gm, so Gm·Rs holds gm's own error and that of a drawn Rs against the
+* schematic. Under mismatch the replica draws its own units.
+vrstop    rstop    0        1.25
+vrsbot    rsbot    0        1.15
+xrsa1     rsa_1 rstop 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsa2     rsa_2 rsa_1 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsa3     rsa_3 rsa_2 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsa4     rsa_4 rsa_3 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsa5     rsa_5 rsa_4 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsa6     rsa_6 rsa_5 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsa7     rsa_7 rsa_6 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsa8     rsbot rsa_7 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsb1     rsb_1 rstop 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsb2     rsb_2 rsb_1 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsb3     rsb_3 rsb_2 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsb4     rsb_4 rsb_3 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsb5     rsb_5 rsb_4 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsb6     rsb_6 rsb_5 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsb7     rsb_7 rsb_6 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsb8     rsbot rsb_7 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsc1     rsc_1 rstop 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsc2     rsc_2 rsc_1 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsc3     rsc_3 rsc_2 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsc4     rsc_4 rsc_3 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsc5     rsc_5 rsc_4 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsc6     rsc_6 rsc_5 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsc7     rsc_7 rsc_6 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsc8     rsbot rsc_7 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsd1     rsd_1 rstop 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsd2     rsd_2 rsd_1 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsd3     rsd_3 rsd_2 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsd4     rsd_4 rsd_3 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsd5     rsd_5 rsd_4 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsd6     rsd_6 rsd_5 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsd7     rsd_7 rsd_6 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+xrsd8     rsbot rsd_7 0 sky130_fd_pr__res_high_po_0p35 l=25 mult=1
 
-* comparator input gates and wiring on the outputs
-xcp8   vss outp8 vss vss sky130_fd_pr__nfet_01v8_lvt W=4.6 L=0.5 nf=1 ad=1.33 as=1.33 pd=9.8 ps=9.8 nrd=0.06 nrs=0.06 mult=1
-xcn8   vss outn8 vss vss sky130_fd_pr__nfet_01v8_lvt W=4.6 L=0.5 nf=1 ad=1.33 as=1.33 pd=9.8 ps=9.8 nrd=0.06 nrs=0.06 mult=1
-cwp8   outp8 vss 100f
-cwn8   outn8 vss 100f
-xcp128 vss outp128 vss vss sky130_fd_pr__nfet_01v8_lvt W=4.6 L=0.5 nf=1 ad=1.33 as=1.33 pd=9.8 ps=9.8 nrd=0.06 nrs=0.06 mult=1
-xcn128 vss outn128 vss vss sky130_fd_pr__nfet_01v8_lvt W=4.6 L=0.5 nf=1 ad=1.33 as=1.33 pd=9.8 ps=9.8 nrd=0.06 nrs=0.06 mult=1
-cwp128 outp128 vss 100f
-cwn128 outn128 vss 100f
+* Copies of the parameters that the control block reads
+vtimes    t0val    0        {t0}
+vsegment  tsegval  0        {tseg}
+vtpdval   tpdval   0        {tpd}
+vbaseline baselineval 0     {baseline}
 
-* Rs replica, two units at the level of the pair sources
-vra    ra 0 1.25
-vrb    rb 0 1.15
-xra    ra rc vss sky130_fd_pr__res_high_po_0p35 l=25 mult=1
-xrb    rc rb vss sky130_fd_pr__res_high_po_0p35 l=25 mult=1
+.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
-* ------------------------------------------------------------------------------
-* Measurements
-* ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(outp8) v(outn8) v(outp128) v(outn128) i(vmp8) i(vmn8) i(vgm8) i(vgm128)
-+    v(iop8) v(ion8) v(vcm8) i(vra)
-tran 50n 190u 0 100n
 
-* power-down and idle current of gm alone
-meas tran ipd_avg   avg i(vgm8) from=20u to=30u
-meas tran idd_avg   avg i(vgm8) from=50u to=70u
+* Vectors made before the first analysis outlive destroy all
+let rb_set = 0
+let t_zero = 0
+let t_seg = 0
+let t_pd = 0
+let t_end = 0
+let vdd_level = 0
+let t_release = 0
+let baseline_v = 0
+
+* ---------------------------------------------------------------------------
+* Rb set so that sens sits at vam
+* ---------------------------------------------------------------------------
+alter @vspd[pwl] = [ 0 0 1 0 ]
+save i(vsensor) v(vam) v(vdd) v(t0val) v(tsegval) v(tpdval) v(baselineval)
+op
+let rb_set = v(vam) / i(vsensor)
+let t_zero = v(t0val)
+let t_seg = v(tsegval)
+let t_pd = v(tpdval)
+let t_end = t_zero + 4 * t_seg
+let vdd_level = v(vdd)
+let baseline_v = v(baselineval)
+let t_release = t_pd + 2n
+alter rsensor = rb_set
+destroy all
+alter @vspd[pwl] = [ 0 $&vdd_level $&t_pd $&vdd_level $&t_release 0 ]
+
+* ---------------------------------------------------------------------------
+* Release from power-down, then +span, -span, +span/2, -span/2
+* ---------------------------------------------------------------------------
+save v(sens) v(vam) v(vcm) v(vdd) v(iop) v(ion) v(outp) v(outn) v(xamp.tail)
++    i(vprobep) i(vproben) i(vgmsup) i(vrstop)
+tran 50n $&t_end 0 100n
+
+let vin = v(sens) - v(vam)
+let iout = i(vprobep) - i(vproben)
+let out_low = (v(outp) + v(outn) - abs(v(outp) - v(outn))) / 2
+let out_high = (v(outp) + v(outn) + abs(v(outp) - v(outn))) / 2
+let out_margin = out_low
+let headroom = v(vdd) - out_high
+let vcm_error = abs(v(vcm) - v(vdd) / 2)
+let amp_pair_vgs = (v(iop) + v(ion) - abs(v(iop) - v(ion))) / 2 - v(xamp.tail)
+let iop_cm = (v(iop) + v(ion)) / 2 - v(vcm)
+
+* Power-down and idle current of gm alone
+let t_a = t_pd / 2
+meas tran ipd_avg avg i(vgmsup) from=$&t_a to=$&t_pd
+let t_a = t_zero - 20u
+let t_b = t_zero - 1u
+meas tran idd_avg avg i(vgmsup) from=$&t_a to=$&t_b
+
+* Settled levels at the end of each segment
+let t_b = t_zero - 1u
+meas tran vin0 find vin at=$&t_b
+meas tran iout0 find iout at=$&t_b
+meas tran irs find i(vrstop) at=$&t_b
+meas tran cm0 find iop_cm at=$&t_b
+let t_b = t_zero + t_seg - 1u
+meas tran vin1 find vin at=$&t_b
+meas tran iout1 find iout at=$&t_b
+let t_b = t_zero + 2 * t_seg - 1u
+meas tran vin2 find vin at=$&t_b
+meas tran iout2 find iout at=$&t_b
+let t_b = t_zero + 3 * t_seg - 1u
+meas tran vin3 find vin at=$&t_b
+meas tran iout3 find iout at=$&t_b
+let t_b = t_zero + 4 * t_seg - 1u
+meas tran vin4 find vin at=$&t_b
+meas tran iout4 find iout at=$&t_b
+
+* State over the measured window
+let t_a = t_zero - 20u
+meas tran vcm_worst max vcm_error from=$&t_a to=$&t_b
+meas tran margin_low min out_margin from=$&t_a to=$&t_b
+meas tran margin_high min headroom from=$&t_a to=$&t_b
+meas tran vgs_worst min amp_pair_vgs from=$&t_a to=$&t_b
+meas tran tail_worst min v(xamp.tail) from=$&t_a to=$&t_b
+
+* Gm·Rs from the baseline to each point; the worst is err_pct
+let rs = -0.1 / irs
+let gmrs1 = (iout1 - iout0) / (vin1 - vin0) * rs
+let gmrs2 = (iout2 - iout0) / (vin2 - vin0) * rs
+let gmrs3 = (iout3 - iout0) / (vin3 - vin0) * rs
+let gmrs4 = (iout4 - iout0) / (vin4 - vin0) * rs
+let gm_rs = (iout1 - iout2) / (vin1 - vin2) * rs
+let err_pct = abs(gmrs1 - 1)
+if abs(gmrs2 - 1) gt err_pct
+  let err_pct = abs(gmrs2 - 1)
+end
+if abs(gmrs3 - 1) gt err_pct
+  let err_pct = abs(gmrs3 - 1)
+end
+if abs(gmrs4 - 1) gt err_pct
+  let err_pct = abs(gmrs4 - 1)
+end
+let err_pct = err_pct * 100
+
+* The sweep holds only around the baseline, with vcm at vdd/2, the outputs
+* off the rails and the second stage's input pair conducting
+let state_ok = 1
+if vcm_worst gt 20m
+  let state_ok = 0
+end
+if margin_low lt 0.15
+  let state_ok = 0
+end
+if margin_high lt 0.15
+  let state_ok = 0
+end
+if vgs_worst lt 0.2
+  let state_ok = 0
+end
+if tail_worst lt 0.05
+  let state_ok = 0
+end
+if abs(vin0) gt 5m
+  let state_ok = 0
+end
+
 let ipd_ua = ipd_avg * 1e6
 let idd_ua = idd_avg * 1e6
+let rs_kohm = rs / 1000
+let input_mv = vin0 * 1000
+let iop_cm_mv = cm0 * 1000
+let vcm_error_mv = vcm_worst * 1000
+let out_margin_v = margin_low
+if margin_high lt out_margin_v
+  let out_margin_v = margin_high
+end
+echo "state_ok = $&state_ok"
+echo "baseline_v = $&baseline_v"
+echo "vcm_error_mv = $&vcm_error_mv"
+echo "out_margin_v = $&out_margin_v"
+echo "amp_pair_vgs_v = $&vgs_worst"
+echo "input_at_baseline_mv = $&input_mv"
 echo "ipd_ua = $&ipd_ua"
 echo "idd_ua = $&idd_ua"
-
-* settled values at the end of each segment
-let out8   = v(outp8) - v(outn8)
-let out128 = v(outp128) - v(outn128)
-meas tran vo0   find out8   at=69u
-meas tran vop   find out8   at=109u
-meas tran von   find out8   at=149u
-meas tran io0   find i(vmp8)            at=69u
-meas tran iop   find i(vmp8)            at=109u
-meas tran ion   find i(vmp8)            at=149u
-meas tran jo0   find i(vmn8)            at=69u
-meas tran jop   find i(vmn8)            at=109u
-meas tran jon   find i(vmn8)            at=149u
-meas tran w0    find out128 at=69u
-meas tran wp    find out128 at=109u
-meas tran wn    find out128 at=149u
-meas tran irs   find i(vra)             at=69u
-meas tran rip8   pp out8      from=60u to=69u
-meas tran rip128 pp out128    from=60u to=69u
-meas tran ripcm  pp v(iop8)   from=60u to=69u
-meas tran vcm_iop find v(iop8)          at=69u
-meas tran vcm_ref find v(vcm8)          at=69u
-
-let rs       = -0.1 / irs
-let gm_rs    = ((iop - jop) - (ion - jon)) / 0.25 * rs
-let err_pos  = ((vop - vo0) / 0.125 / 8 - 1) * 100
-let err_neg  = ((vo0 - von) / 0.125 / 8 - 1) * 100
-let err128   = ((wp - wn) / 10m / 128 - 1) * 100
-let cm_mv    = (vcm_iop - vcm_ref) * 1000
-let rs_kohm  = rs / 1000
 echo "rs_kohm = $&rs_kohm"
-echo "gm_rs = $&gm_rs"
-echo "err_pos_pct = $&err_pos"
-echo "err_neg_pct = $&err_neg"
-echo "err128_pct = $&err128"
-echo "iop_cm_mv = $&cm_mv"
-let ripple8_mv   = rip8 * 1000
-let ripple128_mv = rip128 * 1000
-let ripple_cm_mv = ripcm * 1000
-echo "ripple8_mv = $&ripple8_mv"
-echo "ripple128_mv = $&ripple128_mv"
-echo "ripple_cm_mv = $&ripple_cm_mv"
+echo "iop_cm_mv = $&iop_cm_mv"
+if state_ok gt 0
+  echo "gm_rs = $&gm_rs"
+  echo "gm_rs_high = $&gmrs1"
+  echo "gm_rs_low = $&gmrs2"
+  echo "gm_rs_half_high = $&gmrs3"
+  echo "gm_rs_half_low = $&gmrs4"
+  echo "err_pct = $&err_pct"
+end
+destroy all
 
-* noise at gain 128 with zero differential input
-delete all
-alter @vpd[pwl]     = [ 0 0 1 0 ]
-alter @ibgm128[pwl] = [ 0 1u 1 1u ]
-alter @ibam128[pwl] = [ 0 1u 1 1u ]
-alter @va128[pwl]   = [ 0 0.70 1 0.70 ]
+* ---------------------------------------------------------------------------
+* Input noise at gain 128
+* ---------------------------------------------------------------------------
+* Each device's share goes to gm_tb_noise.txt, and scripts/noise_share.py
+* sums those of gm and amp. The neighbours' noise is left out of that sum.
+alter @vstep[pwl] = [ 0 0 1 0 ]
+alter @vspd[pwl] = [ 0 0 1 0 ]
+alter vsg1 dc = vdd_level
+save all
 op
-noise v(outp128,outn128) vs128 dec 20 1 100
+let state_noise = 1
+if abs(v(vcm) - v(vdd) / 2) gt 20m
+  let state_noise = 0
+end
+if v(outp) lt 0.15
+  let state_noise = 0
+end
+if v(outn) lt 0.15
+  let state_noise = 0
+end
+if v(outp) gt v(vdd) - 0.15
+  let state_noise = 0
+end
+if v(outn) gt v(vdd) - 0.15
+  let state_noise = 0
+end
+if v(xamp.tail) lt 0.05
+  let state_noise = 0
+end
+set noise_state = $&state_noise
+noise v(outp, outn) vsensor dec 20 1 100 1
 setplot noise2
-let noise_uv = inoise_total * 1e6
-echo "noise_uv = $&noise_uv"
+echo "state_ok = $noise_state" > gm_tb_noise.txt
+print all >> gm_tb_noise.txt
 quit
 .endc
 
