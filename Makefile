@@ -13,11 +13,12 @@ NETLISTS  := $(CELLS:%=build/%.spice)
 CONFIGS   := $(wildcard signoff/*.toml)
 RUNS      := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build channel test pytest signoff pending settle-slow clean
+.PHONY: all build channel test pytest modelcheck signoff pending settle-slow crossings records clean
 
 all: channel
 
-build: $(NETLISTS) build/calib.spice build/calib_cosim.vvp build/gm_probe.spice build/amp_probe.spice
+build: $(NETLISTS) build/calib.spice build/calib_cosim.vvp build/gm_probe.spice build/amp_probe.spice \
+       build/dac_probe.spice build/expbias_probe.spice
 
 # ---------------------------------------------------------------------------
 # Leaf schematics
@@ -31,11 +32,27 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	grep -q '^\.subckt $* ' $@
 
 # Loop-break copies for the stability bench: the shunt gates of the local
-# loops, the trim-source gates of the common-mode loops and the input pair
-build/gm_probe.spice: build/gm.spice scripts/probe_netlist.py
+# loops, the trim-source gates of the common-mode loops, the input pairs of
+# the second stage and of the DAC's amplifier, and the bias's gate line
+# gm is drawn, so its probe copy is made from the extracted netlist, whose
+# devices are renumbered and split into fingers: every gate on xp, xn and
+# vgp moves, but for the diode on vgp.
+build/extracted/gm.spice: build/gm/gm.gds build/gm.spice signoff/gm.toml
+	signoff extract signoff/gm.toml gm
+	test -s $@
+
+build/gm_probe.spice: build/extracted/gm.spice scripts/probe_netlist.py
 	$(PYTHON) scripts/probe_netlist.py $< gm gm_probe $@ \
-	    XM2P:2=xp_gate XM2N:2=xn_gate XMKP:2=vgp_gate XMKN:2=vgp_gate \
+	    --gates xp=xp_gate --gates xn=xn_gate --gates vgp=vgp_gate \
 	    --expose xp --expose xn --expose vgp
+
+build/dac_probe.spice: build/dac.spice scripts/probe_netlist.py
+	$(PYTHON) scripts/probe_netlist.py $< dac dac_probe $@ XMIS:2=sum_gate --expose sum
+
+# The reference follower and the follower's own bias close through the gate
+# line gref, so every gate on it moves together.
+build/expbias_probe.spice: build/expbias.spice scripts/probe_netlist.py
+	$(PYTHON) scripts/probe_netlist.py $< expbias expbias_probe $@ --gates gref=gref_gate --expose gref
 
 build/amp_probe.spice: build/amp.spice scripts/probe_netlist.py
 	$(PYTHON) scripts/probe_netlist.py $< amp amp_probe $@ \
@@ -59,6 +76,27 @@ build/calib_cosim.vvp: rtl/calib.sv benches/calib_cosim.sv
 	iverilog -g2012 -o $@ rtl/calib.sv benches/calib_cosim.sv
 
 # ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout-png
+
+build: build/gm/gm.gds
+
+# stdin is closed, so a script error ends Magic instead of leaving it at its
+# prompt, and the missing GDS fails the target
+build/gm/gm.gds: layout/gm.tcl
+	@mkdir -p build/gm
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm.tcl < /dev/null > build/gm/magic.log 2>&1
+	test -s $@
+
+# Picture of the drawn gm for the documents, committed
+layout-png: build/gm/gm.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=build/gm/gm.gds -rd png=doc/gm_layout.png -rd width=900
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 # Main job: the whole channel at tt and 1 MOhm, without the mismatch samples
@@ -67,6 +105,11 @@ channel: build
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Every device size of the leaf netlists with the kit's parameter check on,
+# which signoff's start-up file turns off
+modelcheck: $(NETLISTS)
+	$(PYTHON) scripts/model_check.py --out build/modelcheck $(NETLISTS)
 
 signoff: build
 	@status=0; for config in $(RUNS); do \
@@ -83,11 +126,36 @@ settle-slow: build
 	    --out build/signoff/settle-slow \
 	    --at rb=8.6e6 --at csens=10p --at wait=24 --at tread=2.62m
 
+# Each block's shortest bench once at the corner crossings that the supply
+# and temperature ranges allow. The results are recorded in
+# doc/design_notes.rst, failures too; signoff's verdict is not this target's.
+CROSSINGS := ff_hot_low,ss_cold_high,ss_passive_low,ff_passive_high
+CROSSING_BENCHES := biaswin expbias_tb dacstep dac_tb gm_tb amp_tb cmp_tb
+
+crossings: build
+	-for bench in $(CROSSING_BENCHES); do \
+	    signoff sim records/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        --out build/signoff/crossings-$$bench; \
+	done
+
+# Runs that the design review asks for once: the channel at 0.72 MOhm with
+# 10 pF, an open and a shorted sensor at ss and ff, and a supply ramp with pd
+# low. Recorded in doc/design_notes.rst.
+records: build
+	-signoff sim signoff/channel.toml channel --corner tt,ss,ff --samples 0 \
+	    --out build/signoff/records-slow-sensor --at rb=0.72e6 --at csens=10p
+	-signoff sim signoff/channel.toml channel --corner ss,ff --samples 0 \
+	    --out build/signoff/records-open --at rb=1e12
+	-signoff sim signoff/channel.toml channel --corner ss,ff --samples 0 \
+	    --out build/signoff/records-short --at rb=1
+	-signoff sim signoff/channel.toml ramp --corner tt,ss,ff \
+	    --out build/signoff/records-ramp
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: build pytest signoff pending
+test: build pytest modelcheck signoff pending
 
 clean:
 	rm -rf build

@@ -36,7 +36,11 @@ rref      refin    vref     100
 * ---------------------------------------------------------------------------
 * pd falls between clock edges. From tread, after calibration, the gain pins
 * go 128, 32, 8 and back to 128, and then dR/Rb steps by 1000 ppm.
-vclkin    clkin    0        pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
+* The clock stops low 10 us before tread, because its edges cost most of the
+* run and none after calibration decides anything. A calibration that ends
+* later prints no wake-up time. The edges in power-down stay: without them
+* the logic in d_cosim finished one clock later.
+vclkin    clkin    0        pulse(0 {vdd} 5u 2n 2n 4.998u 10u {floor((tread - 20u) / 10u) + 1})
 vpdin     pdin     0        pwl(0 {vdd} 23u {vdd} 23.002u 0)
 vgain1    gain1in  0        pwl(0 {vdd} {tread + 20u} {vdd} {tread + 20.002u} 0
 +                           {tread + 110u} 0 {tread + 110.002u} {vdd})
@@ -76,12 +80,19 @@ bpdlevel   pdlevel   0  v = v(pd) / v(vdd)
 bdonelevel donelevel 0  v = v(done) / v(vdd)
 boutput    output    0  v = v(outp) - v(outn)
 
-* reltol = 1e-3 moved the gain-8 residual by 0.08 mV against 1e-4
+* reltol = 1e-3 moved the gain-8 residual by 0.08 mV against 1e-4. A largest
+* step of 200 ns left every figure as it was at 50 ns and takes a quarter
+* less time, because the steps crowd at the clock edges anyway.
 .option method=gear reltol=1e-4
-.tran 50n {tend}
+.tran 200n {tend}
 
 .control
 set num_threads=1
+
+* ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices
+* are present. The logic in d_cosim stands in for kit cells, which would keep
+* the default of every other bench, so xtrtol restores it.
+set xtrtol=7
 save v(treadlevel) v(output) v(sens) v(pdlevel) v(donelevel) v(err) i(vsupply)
 +    v(dac7) v(dac6) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0)
 +    v(bias6) v(bias5) v(bias4) v(bias3) v(bias2) v(bias1) v(bias0)
@@ -120,9 +131,10 @@ meas tran after  avg v(output) from=$&t8 to=$&t9
 meas tran vsens  avg v(sens)      from=$&t6 to=$&t7
 let read_ppm = (after - before) / (128 * vsens) * 1e6
 
-* Supply current after calibration, over two clocks
+* Supply current after calibration, over two clocks. The logic runs as RTL
+* here, so scripts/logic_current.py adds its current as kit cells.
 meas tran isupply avg i(vsupply) from=$&t0 to=$&t1
-let iactive_ua = -isupply * 1e6
+let ianalog_ua = -isupply * 1e6
 
 * Codes and flags at the end
 let last = length(time) - 1
@@ -138,7 +150,7 @@ echo "wake_us = $&wake_us"
 if tdone lt t0 - 10u
   echo "residual_mv = $&residual_mv"
   echo "read_ppm = $&read_ppm"
-  echo "iactive_ua = $&iactive_ua"
+  echo "ianalog_ua = $&ianalog_ua"
 end
 echo "dac_code = $&dac_code"
 echo "bias_code = $&bias_code"

@@ -1,216 +1,161 @@
-* cmp_tb.spice  comparator decisions, delay and supply current
-* ------------------------------------------------------------------------------
+cmp_tb: comparator fed by the real second stage, transconductor, bias and dac
+* ============================================================================
+* cmp_tb.spice        Comparator: start-up, decisions, current, power-down
+* ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../build/cmp.spice
+.include $ROOT/build/expbias.spice
+.include $ROOT/build/dac.spice
+.include $ROOT/build/gm.spice
+.include $ROOT/build/amp.spice
+.include $ROOT/build/cmp.spice
 
-* ------------------------------------------------------------------------------
-* Parameters
-* ------------------------------------------------------------------------------
-.param vdd     = 1.8
-.param tper    = 10u
-.param tramp   = 1u
-.param tpdoff  = 3u
-.param tpdon   = 112u
+.param vdd          = 1.8
+.param gain         = 128
+.param rb           = 1meg
+.param csens        = 5p
+.param index_start  = 0
+.param code_start   = 192
+.param supply_start = 1
+.param ramp_time    = 1u
+.param pd_start     = 0
+.param pd_release   = 1u
+.include $ROOT/benches/chain.spice
 
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+bvdiff    vdiff    0        v = v(outp) - v(outn)
+cloadp    outp     0        200f
+cloadn    outn     0        200f
 
-* ------------------------------------------------------------------------------
-* Supplies
-* ------------------------------------------------------------------------------
-* The comparator and the kit cells have separate sources, so i(vdut) is the
-* comparator alone. Both ramp with pd held high.
-vdut   vdd  0 PWL(0 0 {tramp} {vdd})
-vlog   vdl  0 PWL(0 0 {tramp} {vdd})
-vss    vss  0 0
-
-* ------------------------------------------------------------------------------
-* Digital pins
-* ------------------------------------------------------------------------------
-* clk is the inverted system clock: it rises 5 us after each system edge, and
-* the flop samples q on the system edge, where the comparator precharges.
-vpd    pd_src   0 PWL(0 0 {tramp} {vdd} {tpdoff} {vdd} {tpdoff+2n} 0 {tpdon} 0 {tpdon+2n} {vdd})
-vclk   clk_src  0 PULSE(0 {vdd} {tper/2} 2n 2n {tper/2-2n} {tper})
-vsclk  sclk_src 0 PULSE({vdd} 0 {tper/2} 2n 2n {tper/2-2n} {tper})
-
-xbpd   pd_src   vss vss vdl vdl pd   sky130_fd_sc_hd__buf_2
-xbclk  clk_src  vss vss vdl vdl clk  sky130_fd_sc_hd__buf_2
-xbsclk sclk_src vss vss vdl vdl sclk sky130_fd_sc_hd__buf_2
-
-* ------------------------------------------------------------------------------
-* Inputs
-* ------------------------------------------------------------------------------
-* One step per period, 2 us into precharge. Common mode and difference by period:
-*   0  0.90 +1.2      4  0.90 -1m       8  0.90 +1m
-*   1  0.81 +1m       5  0.99 +1m       9  0.90 +1.2
-*   2  0.81 -1m       6  0.99 -1m      10  0.90 -1m
-*   3  0.90 +1m       7  0.90 -1.2     11  0.90  0 (pd)
-.param d1 = 1m
-.param d2 = 1.2
-.param a0  = 2u
-.param b0  = 2.01u
-.param a1  = 12u
-.param b1  = 12.01u
-.param a2  = 22u
-.param b2  = 22.01u
-.param a3  = 32u
-.param b3  = 32.01u
-.param a4  = 42u
-.param b4  = 42.01u
-.param a5  = 52u
-.param b5  = 52.01u
-.param a6  = 62u
-.param b6  = 62.01u
-.param a7  = 72u
-.param b7  = 72.01u
-.param a8  = 82u
-.param b8  = 82.01u
-.param a9  = 92u
-.param b9  = 92.01u
-.param a10 = 102u
-.param b10 = 102.01u
-.param a11 = 112u
-.param b11 = 112.01u
-
-vinp   inp_src 0 PWL(0 0.9 {a0} 0.9 {b0} {0.90+d2/2}
-+  {a1} {0.90+d2/2}  {b1} {0.81+d1/2}  {a2} {0.81+d1/2}  {b2} {0.81-d1/2}
-+  {a3} {0.81-d1/2}  {b3} {0.90+d1/2}  {a4} {0.90+d1/2}  {b4} {0.90-d1/2}
-+  {a5} {0.90-d1/2}  {b5} {0.99+d1/2}  {a6} {0.99+d1/2}  {b6} {0.99-d1/2}
-+  {a7} {0.99-d1/2}  {b7} {0.90-d2/2}  {a8} {0.90-d2/2}  {b8} {0.90+d1/2}
-+  {a9} {0.90+d1/2}  {b9} {0.90+d2/2}  {a10} {0.90+d2/2} {b10} {0.90-d1/2}
-+  {a11} {0.90-d1/2} {b11} 0.9)
-vinn   inn_src 0 PWL(0 0.9 {a0} 0.9 {b0} {0.90-d2/2}
-+  {a1} {0.90-d2/2}  {b1} {0.81-d1/2}  {a2} {0.81-d1/2}  {b2} {0.81+d1/2}
-+  {a3} {0.81+d1/2}  {b3} {0.90-d1/2}  {a4} {0.90-d1/2}  {b4} {0.90+d1/2}
-+  {a5} {0.90+d1/2}  {b5} {0.99-d1/2}  {a6} {0.99-d1/2}  {b6} {0.99+d1/2}
-+  {a7} {0.99+d1/2}  {b7} {0.90+d2/2}  {a8} {0.90+d2/2}  {b8} {0.90-d1/2}
-+  {a9} {0.90-d1/2}  {b9} {0.90-d2/2}  {a10} {0.90-d2/2} {b10} {0.90+d1/2}
-+  {a11} {0.90+d1/2} {b11} 0.9)
-
-* amp output impedance and wiring
-rinp   inp_src outp 10k
-rinn   inn_src outn 10k
-cinp   outp vss 100f
-cinn   outn vss 100f
-
-* ------------------------------------------------------------------------------
-* Comparator and its load
-* ------------------------------------------------------------------------------
-xdut   vdd vss outp outn clk q pd cmp
-xflop  sclk q vdl vss vss vdl vdl qs sky130_fd_sc_hd__dfrtp_1
-
-.save v(vdd) v(outp) v(outn) v(inp_src) v(inn_src) v(clk) v(q) v(qs) v(pd) i(vdut)
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-tran 2n 140u 0 10n
 
-meas tran vsupply find v(vdd) at=50u
-let vmid  = vsupply / 2
+* Vectors made before the first analysis outlive destroy all
+let trial = 0
+let index = 0
+let vsens = 0
+let vam192 = 0
+let code = 0
+let correction = 0
+let high = 0
+let wrong_decisions = 0
+let decisions = 0
+let smallest_mv = 10
+let edge = 0
+let before = 0
+let after = 0
+let half_level = 0
+save v(sens) v(vam) v(outp) v(outn) v(vdd) i(vsensor) v(gainvalue) v(rbvalue)
 
-* q held low while the supply ramps
-meas tran vq_start find v(q) at=2.9u
-echo "q_startup_v = $&vq_start"
+* Bias index from the sensor current at index 0. Each op costs a gmin
+* stepping, so the codes are computed rather than searched bit by bit.
+alter vindex dc = 0
+alter vcode dc = 192
+op
+let index = floor(ln(0.68 / (i(vsensor) * v(rbvalue))) / ln(1.121))
+let high = v(vdd)
+destroy all
+let index = index * (index gt 0)
+let index = index - (index - 59) * (index gt 59)
 
-* decisions: q just before precharge, and the flop output after the sample edge
-let expect = vector(11)
-compose expect values 1 1 0 1 0 1 0 0 1 1 0
-let wrong = 0
-let wrong_flop = 0
-let n = 0
-while n lt 11
-  let tq = (n + 1) * 10e-6 - 20e-9
-  let tf = (n + 1) * 10e-6 + 1e-6
-  meas tran vq find v(q) at=$&tq
-  meas tran vf find v(qs) at=$&tf
-  let dq = vq gt vmid
-  let df = vf gt vmid
-  let ex = expect[n]
-  if dq ne ex
-    let wrong = wrong + 1
-  end
-  if df ne ex
-    let wrong_flop = wrong_flop + 1
-  end
-  if n eq 1
-    echo "q_p1mv_cm081 = $&dq"
-  end
-  if n eq 2
-    echo "q_m1mv_cm081 = $&dq"
-  end
-  if n eq 3
-    echo "q_p1mv_cm090 = $&dq"
-  end
-  if n eq 4
-    echo "q_m1mv_cm090 = $&dq"
-  end
-  if n eq 5
-    echo "q_p1mv_cm099 = $&dq"
-  end
-  if n eq 6
-    echo "q_m1mv_cm099 = $&dq"
-  end
-  if n eq 8
-    echo "q_p1mv_after_sat = $&dq"
-  end
-  if n eq 10
-    echo "q_m1mv_after_sat = $&dq"
-  end
-  let n = n + 1
-end
-echo "wrong_decisions = $&wrong"
-echo "wrong_samples = $&wrong_flop"
-
-* decision delay, clk at the pin to q, in periods where q toggles
-let tdmax = 0
-foreach k 2 3 4 5 6 8 10
-  let tclk = $k * 10e-6 + 5e-6 - 100e-9
-  meas tran td trig v(clk) val=$&vmid td=$&tclk rise=1 targ v(q) val=$&vmid td=$&tclk cross=1
-  if td gt tdmax
-    let tdmax = td
+* Moved until the sensor voltage lies inside the DAC span
+let trial = 0
+while trial lt 4
+  alter vindex dc = index
+  op
+  let vsens = v(sens)
+  let vam192 = v(vam)
+  destroy all
+  let trial = trial + 1
+  if vsens gt 0.72
+    let index = index - 1
+  else
+    if vsens lt 0.6
+      let index = index + 1
+    else
+      let trial = 4
+    end
   end
 end
-let tdec_ns = tdmax * 1e9
-echo "tdec_ns = $&tdec_ns"
 
-* q must hold from the decision through the next sample edge
-let droop = 0
-let n = 1
-while n lt 11
-  let t1 = n * 10e-6 + 6e-6
-  let t2 = (n + 1) * 10e-6 + 1e-6
-  meas tran qmax max v(q) from=$&t1 to=$&t2
-  meas tran qmin min v(q) from=$&t1 to=$&t2
-  let span = qmax - qmin
-  if span gt droop
-    let droop = span
+* DAC code from the span, then one correction from the output
+let code = 192 + floor((vsens - vam192) / (0.2 / 256) + 0.5)
+let code = code * (code gt 0)
+let code = code - (code - 255) * (code gt 255)
+alter vcode dc = code
+op
+let correction = floor((v(outp) - v(outn)) / (v(gainvalue) * 0.2 / 256) + 0.5)
+destroy all
+let code = code + correction
+let code = code * (code gt 0)
+let code = code - (code - 255) * (code gt 255)
+alter vcode dc = code
+
+* Transient from a supply ramp with pd high. After pd falls at 30 us the
+* gain is 8, and the code steps through -3 to +3 around the calibrated one,
+* 30 us each, so that the output passes zero in steps of about 6 mV. pd
+* rises again at 300 us.
+alter @vsupply[pwl] = [ 0 0 10u $&high ]
+alter @vbench[pwl] = [ 0 0 10u $&high ]
+alter @vpdsel[pwl] = [ 0 1 30u 1 30.002u 0 300u 0 300.002u 1 ]
+alter @vgain1[pwl] = [ 0 0 1 0 ]
+alter @vgain0[pwl] = [ 0 0 1 0 ]
+alter @vcodestep[pwl] = [ 0 -3 90u -3 90.01u -2 120u -2 120.01u -1 150u -1 150.01u 0 180u 0 180.01u 1 210u 1 210.01u 2 240u 2 240.01u 3 ]
+alter @vclkin[pulse] = [ 0 $&high 5u 2n 2n 4.998u 10u ]
+save v(vdiff) v(q) v(clkc) i(vsupcmp)
+tran 20n 320u
+
+* q before pd is released
+meas tran q_startup_v find v(q) at=25u
+
+* Each decision: the output just before the clock rises against q 2 us later
+let edge = 65u
+while edge lt 300u
+  meas tran before find v(vdiff) at=$&edge
+  let after = edge + 2u
+  meas tran q_after find v(q) at=$&after
+  let decisions = decisions + 1
+  if abs(before) gt 5m
+    if (before gt 0) ne (q_after gt high / 2)
+      let wrong_decisions = wrong_decisions + 1
+    end
   end
-  let n = n + 1
+  if abs(before) * 1e3 lt smallest_mv & (before gt 0) eq (q_after gt high / 2)
+    let smallest_mv = abs(before) * 1e3
+  end
+  let edge = edge + 10u
 end
-let q_hold_mv = droop * 1000
-echo "q_hold_mv = $&q_hold_mv"
 
-* kickback onto the inputs, evaluation and precharge of period 3 (0.90 V, +1 mV)
-let kp = abs(v(outp) - v(inp_src))
-let kd = abs(v(outp) - v(outn) - v(inp_src) + v(inn_src))
-meas tran kick_p max kp from=35u to=45u
-meas tran kick_d max kd from=35u to=45u
-let kick_mv = kick_p * 1000
-let kick_diff_mv = kick_d * 1000
-echo "kick_mv = $&kick_mv"
-echo "kick_diff_mv = $&kick_diff_mv"
+* Decision time at the first rising and falling q after release
+let half_level = high / 2
+meas tran q_rise when v(q)=$&half_level rise=1 from=31u
+meas tran q_fall when v(q)=$&half_level fall=1 from=31u
+let rise_edge = floor((q_rise - 5u) / 10u) * 10u + 5u
+let fall_edge = floor((q_fall - 5u) / 10u) * 10u + 5u
+let tdec_rise_ns = (q_rise - rise_edge) * 1e9
+let tdec_fall_ns = (q_fall - fall_edge) * 1e9
 
-* supply current, ten periods, and power-down
-meas tran iavg avg i(vdut) from=10u to=110u
-meas tran ipdavg avg i(vdut) from=120u to=140u
-meas tran vq_pd find v(q) at=139u
-let idd_ua = -iavg * 1e6
-let ipd_na = -ipdavg * 1e9
-echo "idd_ua = $&idd_ua"
+* Currents while clocked and in power-down
+meas tran icmp_avg avg i(vsupcmp) from=100u to=300u
+meas tran ipd_avg avg i(vsupcmp) from=305u to=320u
+meas tran q_pd_v find v(q) at=319u
+let icmp_ua = icmp_avg * 1e6
+let ipd_na = ipd_avg * 1e9
+
+echo "bias_index = $&index"
+echo "dac_code = $&code"
+echo "q_startup_v = $&q_startup_v"
+echo "decisions = $&decisions"
+echo "wrong_decisions = $&wrong_decisions"
+echo "smallest_right_mv = $&smallest_mv"
+echo "tdec_rise_ns = $&tdec_rise_ns"
+echo "tdec_fall_ns = $&tdec_fall_ns"
+echo "icmp_ua = $&icmp_ua"
 echo "ipd_na = $&ipd_na"
-echo "q_pd_v = $&vq_pd"
+echo "q_pd_v = $&q_pd_v"
+quit
 .endc
 
 .end

@@ -12,7 +12,8 @@ iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$out/logic_reset.vvp" \
     build/calib/calib.v benches/logic_reset.v
 vvp -n "$out/logic_reset.vvp" > "$out/logic_reset.log"
 
-# A run that stops before its last line has not tested the reset
-grep -q '^calibrated_done = ' "$out/logic_reset.log"
+# A run that stops before its last line, or never calibrates between the
+# resets, has not tested the reset
+grep -q '^calibrated_done = 1$' "$out/logic_reset.log"
 grep -E '^(#|reset_unknowns|reset_samples) ' "$out/logic_reset.log" || true
 grep -E '^reset_unknowns = [0-9]+$' "$out/logic_reset.log" > /dev/null

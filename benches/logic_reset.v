@@ -22,14 +22,38 @@ module logic_reset;
     integer index;
     real    vsens, vam;
 
-    // Gate-level netlist, ports in the order Yosys wrote them
+    // Gate-level netlist, whose ports Yosys split into escaped bit names
     calib dut (
-        clk, pd,
-        wait_clocks[0], wait_clocks[1], wait_clocks[2], wait_clocks[3], wait_clocks[4],
-        gain[0], gain[1], q,
-        bias[0], bias[1], bias[2], bias[3], bias[4], bias[5], bias[6],
-        dac[0], dac[1], dac[2], dac[3], dac[4], dac[5], dac[6], dac[7],
-        half, amp_gain[0], amp_gain[1], done, err
+        .clk               (clk),
+        .pd                (pd),
+        .\wait_clocks[4]   (wait_clocks[4]),
+        .\wait_clocks[3]   (wait_clocks[3]),
+        .\wait_clocks[2]   (wait_clocks[2]),
+        .\wait_clocks[1]   (wait_clocks[1]),
+        .\wait_clocks[0]   (wait_clocks[0]),
+        .\gain[1]          (gain[1]),
+        .\gain[0]          (gain[0]),
+        .q                 (q),
+        .\bias[6]          (bias[6]),
+        .\bias[5]          (bias[5]),
+        .\bias[4]          (bias[4]),
+        .\bias[3]          (bias[3]),
+        .\bias[2]          (bias[2]),
+        .\bias[1]          (bias[1]),
+        .\bias[0]          (bias[0]),
+        .\dac[7]           (dac[7]),
+        .\dac[6]           (dac[6]),
+        .\dac[5]           (dac[5]),
+        .\dac[4]           (dac[4]),
+        .\dac[3]           (dac[3]),
+        .\dac[2]           (dac[2]),
+        .\dac[1]           (dac[1]),
+        .\dac[0]           (dac[0]),
+        .half              (half),
+        .\amp_gain[1]      (amp_gain[1]),
+        .\amp_gain[0]      (amp_gain[0]),
+        .done              (done),
+        .err               (err)
     );
 
     always #5000 clk = ~clk;

@@ -73,7 +73,23 @@ module calib (
     assign settle_first = {1'b0, wait_used, 1'b0} + 7'd1;
     assign below        = ~q;
 
-    always_ff @(posedge clk or posedge pd) begin
+    // ------------------------------------------------------------------------
+    // Clock gate
+    // ------------------------------------------------------------------------
+    // The search registers stop once the search has finished, which keeps the
+    // idle logic quiet while the outputs are read. The enable changes only
+    // while clk is low, so the gated clock cannot glitch, and pd restarts the
+    // registers through their asynchronous reset.
+    logic clock_enable;
+    logic clk_search;
+
+    always_latch begin
+        if (!clk) clock_enable = (state != FINISH);
+    end
+
+    assign clk_search = clk & clock_enable;
+
+    always_ff @(posedge clk_search or posedge pd) begin
         if (pd) begin
             state     <= STARTUP;
             index     <= 6'd0;

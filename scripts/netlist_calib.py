@@ -25,7 +25,10 @@ PORTS = (
 TIE_OUTPUTS = ("HI", "LO")
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
-INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\)\s*;", re.S | re.M)
+INSTANCE = re.compile(r"^\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*?)\)\s*;",
+                      re.S | re.M)
+KIT_CELL = re.compile(r"sky130_fd_sc_hd__\w+")
+KEYWORDS = ("module", "input", "output", "inout", "wire", "reg", "assign")
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
 MODULE = re.compile(r"^\s*module\s+(\w+)\s*\(", re.M)
 
@@ -68,11 +71,13 @@ def convert(verilog_text, orders, module="calib"):
         raise NetlistError("assign statements are not converted")
 
     lines = []
-    instances = INSTANCE.findall(verilog_text)
+    instances = [found for found in INSTANCE.findall(verilog_text) if found[0] not in KEYWORDS]
     if not instances:
         raise NetlistError("no kit cells in the netlist")
 
     for cell, instance, body in instances:
+        if not KIT_CELL.fullmatch(cell):
+            raise NetlistError(f"{instance}: {cell} is not a kit cell")
         if cell not in orders:
             raise NetlistError(f"cell {cell} is not in the kit netlist")
         connections = {pin: net_name(net) for pin, net in CONNECTION.findall(body)}

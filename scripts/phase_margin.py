@@ -52,8 +52,18 @@ def read_loop(path):
     return points
 
 
+def wrapped(degrees):
+    """An angle in degrees brought into (-180, 180]."""
+    value = (degrees + 180.0) % 360.0 - 180.0
+    return 180.0 if value == -180.0 else value
+
+
 def phase_margin(points):
-    """Phase margin in degrees at the first unity crossing of |T|."""
+    """Worst phase margin in degrees over every unity crossing of |T|.
+
+    A loop whose gain dips below 1 and peaks above it again crosses unity
+    more than once, and the last crossing can have the least margin, so
+    every crossing counts. Returns the margin and its frequency."""
     first = points[0][1]
     if abs(first) <= 1:
         raise ShapeError("loop gain is below 1 at the lowest frequency")
@@ -66,16 +76,19 @@ def phase_margin(points):
         step -= 2 * math.pi * round(step / (2 * math.pi))
         phase.append(phase[-1] + step)
 
+    crossings = []
     for index in range(1, len(points)):
         low, high = abs(points[index - 1][1]), abs(points[index][1])
-        if low > 1 >= high:
+        if (low > 1) != (high > 1):
             # interpolate on log magnitude against log frequency
             f_low, f_high = points[index - 1][0], points[index][0]
             share = math.log(low) / (math.log(low) - math.log(high))
             crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
             crossing = math.exp(math.log(f_low) + share * (math.log(f_high) - math.log(f_low)))
-            return 180.0 + math.degrees(crossing_phase), crossing
-    raise ShapeError("no unity-gain crossing in the sweep")
+            crossings.append((wrapped(180.0 + math.degrees(crossing_phase)), crossing))
+    if not crossings:
+        raise ShapeError("no unity-gain crossing in the sweep")
+    return min(crossings)
 
 
 def main(argv=None):

@@ -13,9 +13,10 @@
 * ---------------------------------------------------------------------------
 * The analog blocks take pd through one buffer so that the pin sees a single
 * gate. The comparator evaluates while clk is low and its latch holds q
-* through the logic's rising edge.
+* through the logic's rising edge. done stops the comparator, so that its
+* kick stays off the outputs while they are read.
 xpdbuf    pd vss vss vdd vdd pd_analog       sky130_fd_sc_hd__buf_2
-xclkinv   clk vss vss vdd vdd clk_compare    sky130_fd_sc_hd__inv_2
+xclkgate  clk done vss vss vdd vdd clk_compare sky130_fd_sc_hd__nor2_2
 
 * ---------------------------------------------------------------------------
 * Analog blocks

@@ -64,6 +64,8 @@ def test_port_list_matches_channel_pins(orders):
     (GOOD.replace(".B(pd)", ".B(pd), .C(clk)"), "not on"),
     (GOOD.replace("module calib", "module other"), "expected one module"),
     ("module calib(a);\nendmodule\n", "no kit cells"),
+    (GOOD.replace("endmodule", "  \\$_DFF_P_  _4_ (.C(clk), .D(n1), .Q(q));\nendmodule"), "not a kit cell"),
+    (GOOD.replace("endmodule", "  other_cell _5_ (.A(n1), .Y(q));\nendmodule"), "not a kit cell"),
     ("", "expected one module"),
 ])
 def test_garbled_netlists_fail(orders, bad, message):

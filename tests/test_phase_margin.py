@@ -110,3 +110,41 @@ def test_undecided_loop_leaves_its_figure_out(tmp_path, capsys):
     figures = [line.split(" = ")[0] for line in out.splitlines() if not line.startswith("#")]
     assert status == 0
     assert figures == ["pm_a_deg"]
+
+
+def anchored(anchors, points=600):
+    """Loop gain through (frequency, magnitude, phase in degrees) anchors,
+    interpolated on log frequency and log magnitude."""
+    rows = []
+    low, high = anchors[0][0], anchors[-1][0]
+    for index in range(points):
+        frequency = low * (high / low) ** (index / (points - 1))
+        for (f1, m1, p1), (f2, m2, p2) in zip(anchors, anchors[1:]):
+            if f1 <= frequency <= f2:
+                share = math.log(frequency / f1) / math.log(f2 / f1)
+                magnitude = math.exp(math.log(m1) + share * (math.log(m2) - math.log(m1)))
+                phase = p1 + share * (p2 - p1)
+                break
+        rows.append((frequency, magnitude * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase)))))
+    return rows
+
+
+# |T| falls through 1 with 100 degrees left, peaks above 1 again and falls
+# through 1 a second time with 40 degrees left
+LATE_WORST = [(10, 500, 0), (1e5, 0.5, -80), (3e5, 3, -135), (1e6, 0.3, -145), (1e8, 0.01, -170)]
+# the same margins in the other order
+EARLY_WORST = [(10, 500, 0), (1e4, 5, -128), (1e5, 0.5, -146), (3e5, 3, -120), (1e6, 0.3, -70),
+               (1e8, 0.01, -170)]
+
+
+@pytest.mark.parametrize("anchors", [LATE_WORST, EARLY_WORST])
+def test_worst_of_several_crossings(anchors):
+    margin, _ = phase_margin.phase_margin(anchored(anchors))
+    assert margin < 45
+    assert margin == pytest.approx(40, abs=4)
+
+
+def test_wrapped_margin_is_an_angle():
+    assert phase_margin.wrapped(448.0) == pytest.approx(88.0)
+    assert phase_margin.wrapped(-200.0) == pytest.approx(160.0)
+    assert phase_margin.wrapped(180.0) == pytest.approx(180.0)

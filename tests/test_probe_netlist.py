@@ -93,3 +93,38 @@ def test_command_writes_copy(tmp_path):
     assert probe_netlist.main([str(source), "amp", "amp_probe", str(output), "XMINP:2=probe_p"]) == 0
     assert ".subckt amp_probe vdd vss iop ion outp outn probe_p" in output.read_text()
     assert probe_netlist.main([str(source), "amp", "amp_probe", str(output), "XNONE:2=p"]) == 1
+
+
+def test_output_folder_that_does_not_exist_fails(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(".subckt block a b\nXM1 a b a a sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends\n")
+    assert probe_netlist.main([str(netlist), "block", "block_probe", str(tmp_path / "absent" / "out.spice"),
+                               "XM1:2=b_gate"]) == 1
+
+
+SHARED = """.subckt bias vdd vss out
+XM1 nref gref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1
+XM2 out gref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1
+XM3 fd nref gref gref sky130_fd_pr__pfet_01v8_lvt L=1 W=4
+XC1 gref vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XM4 gref gref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1
+.ends
+"""
+
+
+def test_every_gate_on_a_shared_line_moves():
+    copy = probe_netlist.probe_copy(SHARED, "bias", "bias_probe", [], ["gref"], [("gref", "gref_gate")])
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt bias_probe vdd vss out gref gref_gate"
+    assert lines[1].split()[2] == "gref_gate"
+    assert lines[2].split()[2] == "gref_gate"
+    # the follower's source and body and the capacitor stay on the line
+    assert lines[3].split()[3:5] == ["gref", "gref"]
+    assert lines[4].split()[1] == "gref"
+    # a diode on the line keeps its gate
+    assert lines[5].split()[1:3] == ["gref", "gref"]
+
+
+def test_gate_net_with_no_transistor_fails():
+    with pytest.raises(probe_netlist.ProbeError, match="no transistor gate"):
+        probe_netlist.probe_copy(SHARED, "bias", "bias_probe", [], (), [("fd", "fd_gate")])
