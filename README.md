@@ -30,7 +30,7 @@ The signal path and the calibration loop are shown below.
 |---------|-------------------------------|---------------------------------------------------|
 | expbias | `xschem/expbias.sch`          | Sensor current IR = Ib·5^c·1.121^f, bias sinks    |
 | dac     | `xschem/dac.sch`              | R-2R DAC, VAM = vref + (code + half/2)·LSB        |
-| gm      | `xschem/gm.sch`               | Transconductor, Gm = 1/Rs, own CMFB               |
+| gm      | `xschem/gm.sch`, `layout/gm.tcl` | Transconductor, Gm = 1/Rs, own CMFB, drawn      |
 | amp     | `xschem/amp.sch`              | Second stage, gains 8, 32 and 128, own CMFB       |
 | cmp     | `xschem/cmp.sch`              | StrongARM comparator with SR latch                |
 | calib   | `rtl/calib.sv`                | Calibration search, synthesised to sky130_fd_sc_hd |
@@ -38,48 +38,57 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The table below is taken from `spec/table.md` of a whole `signoff run
-signoff/channel.toml` on this tree (15 min 6 s on 8 cores, 100 CPU
-minutes). Every figure comes from the schematic: the xschem netlists of the
-five blocks with estimated wire loads, and the logic as kit cells in the
-power-down bench and as RTL in d_cosim in the channel bench. "Where" names
+The tables below are taken from `spec/table.md` and the report of the whole
+`.ci/run` on a clean clone of commit 921b025 (30 min 33 s on 8 cores,
+185 CPU minutes). gm is simulated from its extracted layout (capacitance
+only) in every bench, the stability bench included. The other four blocks are
+xschem schematics, and the logic runs as RTL in d_cosim in the channel bench
+(its kit-cell current is added by the bench's post step) and as kit cells in
+the power-down and reset benches. No figure comes from a model. "Where" names
 the corner and parameters of the worst figure. Missed and unmeasured rows
-stand in `signoff/pending` with their reasons.
+stand in `signoff/pending` with their reasons, and the verdict is SIGNOFF
+OPEN.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| bias_window | at least 0 mV | 26.99 mV | ff | met |
-| residual | at most 0.6 mV | 0.375 mV | ss, 1 MOhm | met |
-| residual_mismatch | at most 0.6 mV | 0.368 mV | tt, sample 4 | met |
-| resolution | at most 300 ppm | 2316 ppm | ss | missed |
-| gain_error | at most 3 % | 1.083 % | ss, gain 8 | met |
-| gain_error_mismatch | at most 3 % | 2.108 % | tt, gain 8, sample 4 | met |
+| bias_window | at least 0 mV | 29.28 mV | ss | met |
+| residual | at most 0.6 mV | 0.348 mV | ss, 60 kOhm | met |
+| residual_mismatch | at most 0.6 mV | 0.706 mV | tt, sample 4, gain 8 | missed |
+| resolution | at most 300 ppm | 169.7 ppm | ss | met |
+| gain_error | at most 3 % | 0.809 % | ss, gain 8 | met |
+| gain_error_mismatch | at most 3 % | 0.979 % | tt, gain 8, sample 8 | met |
 | wake_up | at most 500 us | 472 us | every corner | met |
-| active_current | at most 120 uA | 68.4 uA | tt | met |
-| powerdown_current | at most 1 uA | 0.170 uA | ff | met |
-| function_tt | 950 to 1050 ppm | 985.2 ppm | tt | met |
-| function | 950 to 1050 ppm | 983.7 ppm | ff | met |
-| stability_signal | at least 45 deg | 58.5 deg | ff, gain 8 | met |
-| stability_cmfb_gm | at least 45 deg | 56.1 deg | ff | met |
-| stability_cmfb_amp | at least 45 deg | 69.6 deg | ss | met |
-| stability_local | at least 45 deg | 58.2 deg | ff | met |
-| startup | at most 50 us | 49.6 us | ff | met |
+| active_current | at most 120 uA | 62.9 uA | tt | met |
+| powerdown_current | at most 1 uA | 0.208 uA | ff | met |
+| function_tt | 950 to 1050 ppm | 991.9 ppm | tt | met |
+| function | 950 to 1050 ppm | 990.6 ppm | ff | met |
+| stability_signal | at least 45 deg | 57.0 deg | ff, gain 8 | met |
+| stability_cmfb_gm | at least 45 deg | 54.2 deg | ff | met |
+| stability_cmfb_amp | at least 45 deg | 70.0 deg | ss | met |
+| stability_local | at least 45 deg | 53.9 deg | ff, bias loop | met |
+| startup | at most 50 us | 42.4 us | ss | met |
 | logic_reset | at most 0 | 0 | Icarus, gate level | met |
 | model_agreement, logic_bench, flow rows | | not measured | | not built |
-| resolution_stretch (stretch) | at most 200 ppm | 2316 ppm | ss | missed |
+| resolution_stretch (stretch) | at most 200 ppm | 169.7 ppm | ss | met |
 
 The project adds rows of its own for cases that the rows above would not
 see.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| residual_settle (1.091 MOhm, 10 pF) | at most 0.6 mV | 0.387 mV | ff | met |
+| residual_settle (1.091 MOhm, 10 pF) | at most 0.6 mV | 0.151 mV | ss | met |
 | open_sensor, shorted_sensor | err high, bias code 0 | err 1, code 0 | tt | met |
-| stability rows at gains 8 and 32 | at least 45 deg | 58.2 deg | ff, gain 32 | met |
-| dac_step | at most 0.83 mV | 0.874 mV | ff | missed |
-| dac_step_mismatch | at most 0.83 mV | 1.007 mV | tt, sample 2 | missed |
+| gain_error_low_baseline (0.60 V) | at most 3 % | 1.112 % | ff, gain 8 | met |
+| gain_error_mismatch_low_baseline | at most 3 % | 0.979 % | tt, gain 8, sample 8 | met |
+| stability rows at gains 8 and 32 | at least 45 deg | 53.9 deg | ff, gain 8 | met |
+| dac_step | at most 0.83 mV | 0.798 mV | ff | met |
+| dac_step_mismatch | at most 0.83 mV | 0.800 mV | tt, sample 5 | met |
+| residual_dac_step (987 kOhm) | at most 0.6 mV | 0.259 mV | tt | met |
 
-The planted faults (`tests/faults/`) were both caught in the same run.
+`signoff run signoff/gm.toml` passes on the same run: DRC is clean in
+KLayout and Magic, LVS matches, and `gm_gain_error` is 0.907 % at worst (ff)
+with the extracted layout. The planted faults (`tests/faults/`), two of the
+channel and one of the gm layout, were all caught.
 
 ## 3 Calibration
 
@@ -110,20 +119,23 @@ Two commands are needed on a fresh machine, from the project's root.
 
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | Netlists the blocks, synthesises the logic and runs the whole channel at tt and 1 MOhm (about 8 minutes) |
+| `make`      | Netlists the blocks, draws and extracts gm, synthesises the logic and runs the whole channel at tt and 1 MOhm (about 7 minutes) |
 | `make test` | Builds everything, runs pytest and `signoff run` on every configuration, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests need and calls `make test`. The whole
-sign-off run takes 15 to 19 minutes on 8 cores (the last `.ci/run` spent
-14 min 26 s in `make test`) and about 100 CPU minutes in all, most of them in the sixteen whole-channel transients of 7 to 8 minutes
-each, so a 2-core machine needs about an hour. `make settle-slow` runs the channel at 8.6 MOhm with 10 pF and a wait
-of 24 clocks, about 2.5 ms of transient, which is too long for CI.
+`.ci/run` took 30 min 33 s on 8 cores and 185 CPU minutes, most of them in
+the 17 whole-channel transients of 4 to 8 minutes each and the 78 runs of
+the gain bench. A 2-core machine therefore needs an estimated 95 to 105
+minutes. `make crossings` and `make records` repeat the recorded runs of the
+design notes (section 2), and `make settle-slow` runs the channel at
+8.6 MOhm with 10 pF and a wait of 24 clocks, about 2.5 ms of transient, which
+is too long for CI.
 
 ## 5 Tools
 
-The project needs the sign-off command `signoff`, with xschem, Yosys (with
-`read_slang`), Icarus Verilog, ngspice with its d_cosim code model and the
-SKY130 PDK under `$PDK_ROOT`. `signoff run`
-judges every row of the specification. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
+The project needs the sign-off command `signoff`, with xschem, Magic, Netgen,
+KLayout, Yosys (with `read_slang`), Icarus Verilog, ngspice with its d_cosim
+code model and the SKY130 PDK under `$PDK_ROOT`. `signoff run` judges every
+row of the specification. Its last line is the verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`, which CI prints.
