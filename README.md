@@ -39,8 +39,8 @@ The signal path and the calibration loop are shown below.
 ## 2 Results
 
 The tables below are taken from `spec/table.md` and the report of the whole
-`.ci/run` on a clean clone of commit 921b025 (30 min 33 s on 8 cores,
-185 CPU minutes). gm is simulated from its extracted layout (capacitance
+`.ci/run` on a clean clone of commit 921b025 with an empty HOME (27 min 45 s
+on 8 cores, 170 CPU minutes). gm is simulated from its extracted layout (capacitance
 only) in every bench, the stability bench included. The other four blocks are
 xschem schematics, and the logic runs as RTL in d_cosim in the channel bench
 (its kit-cell current is added by the bench's post step) and as kit cells in
@@ -123,9 +123,9 @@ Two commands are needed on a fresh machine, from the project's root.
 | `make test` | Builds everything, runs pytest and `signoff run` on every configuration, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests need and calls `make test`. The whole
-`.ci/run` took 30 min 33 s on 8 cores and 185 CPU minutes, most of them in
-the 17 whole-channel transients of 4 to 8 minutes each and the 78 runs of
-the gain bench. A 2-core machine therefore needs an estimated 95 to 105
+`.ci/run` took 27 min 45 s on 8 cores and 170 CPU minutes, most of them in
+the 17 whole-channel transients of 4 to 6 minutes each and the 78 runs of
+the gain bench. A 2-core machine therefore needs an estimated 85 to 100
 minutes. `make crossings` and `make records` repeat the recorded runs of the
 design notes (section 2), and `make settle-slow` runs the channel at
 8.6 MOhm with 10 pF and a wait of 24 clocks, about 2.5 ms of transient, which
