@@ -1292,10 +1292,22 @@ calibration.
 
 gm's outputs are currents, so an offset of the second stage is divided only
 by the gain that the pins select, and the lowest gain shows it most. It is
-not mended yet, and the row stands in ``signoff/pending``. Remedies to
-try are a larger input pair in the second stage (its offset falls with the
-square root of the area), or a calibration of the offset at the gain that
-the pins select after the DAC search.
+not mended yet, and the row stands in ``signoff/pending``.
+
+One attempt has been made, on a copy of the built netlists. The second
+stage's input pair (MINP and MINN, nfet_01v8_lvt 10/3) was made 20/6, four
+times the area at the same W/L. Sample 4 then gave 0.589 mV (channel, tt,
+1 MOhm, samples 1 to 5, extracted gm), with an output-referred part of
+-2.25 mV instead of -3.18 mV. If the pair's share halves with four times
+the area, that share was about -1.86 mV in this draw, and the loads and the
+replica gave about -1.32 mV. The signal loop lost its margin with the pair's capacitance:
+33.8 degrees at ff and 41.8 degrees at tt at gain 8 against 45 (stab, gain
+8, extracted gm), with 51.0 degrees at ss. The attempt was dropped. The
+figure passed by 0.011 mV only, so a larger pair alone would not give
+margin either. Remedies still to try are a lower offset of the loads and the
+replica by area, with the Miller capacitors resized for the signal loop, or a
+calibration of the output offset at the gain that the pins select after the
+DAC search.
 
 2 Recorded runs
 ===============
