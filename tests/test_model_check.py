@@ -53,7 +53,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_fatal_error_names_its_device():
-    output = (CASES / "modelcheck_fatal.log").read_text()
+    output = (CASES / "modelcheck_fatal_output.txt").read_text()
     assert model_check.judge(output) == [17]
 
 
