@@ -1292,9 +1292,9 @@ calibration.
 
 gm's outputs are currents, so an offset of the second stage is divided only
 by the gain that the pins select, and the lowest gain shows it most. It is
-not mended yet, and the row stands in ``signoff/pending``.
+not mended, and the row stands in ``signoff/pending``.
 
-One attempt has been made, on a copy of the built netlists. The second
+The first attempt was made on a copy of the built netlists. The second
 stage's input pair (MINP and MINN, nfet_01v8_lvt 10/3) was made 20/6, four
 times the area at the same W/L. Sample 4 then gave 0.589 mV (channel, tt,
 1 MOhm, samples 1 to 5, extracted gm), with an output-referred part of
@@ -1304,10 +1304,72 @@ replica gave about -1.32 mV. The signal loop lost its margin with the pair's cap
 33.8 degrees at ff and 41.8 degrees at tt at gain 8 against 45 (stab, gain
 8, extracted gm), with 51.0 degrees at ss. The attempt was dropped. The
 figure passed by 0.011 mV only, so a larger pair alone would not give
-margin either. Remedies still to try are a lower offset of the loads and the
-replica by area, with the Miller capacitors resized for the signal loop, or a
-calibration of the output offset at the gain that the pins select after the
-DAC search.
+margin either.
+
+The spread of the second stage's own offset was then measured apart from
+the channel's draw, with an operating-point deck in a copy of the tree
+(the channel's chain with the extracted gm, tt, 30 fixed-seed samples
+through ``signoff sim``, the gain pins stepped through 128, 32 and 8 at the
+code found at gain 128). The output-referred part, fitted from each
+sample's outputs at gains 8 and 32 and again at gains 8 and 128, was kept
+where the two fits agreed within 0.3 mV (27 to 29 of 30 samples; in the
+others one operating point disagreed with the other two). Its spread was
+1.49 mV rms in the tree as it stands. The samples of that deck are not the
+channel's, because the draws follow the netlist's order. The architecture's
+residual budget allows the second stage at most 0.6 mV, so that spread is
+about seven times too wide for a three-sigma bound. More area for one group
+at a time, at the same W/L, gave:
+
+- four times for the loads and their replica diode (MLOADP and MLOADN
+  11.2/4, MREP 3.5/4): 1.12 mV rms, so the loads gave about 1.1 mV;
+- four times for the steered devices (MCMLP and MCMLN 1.68/4): 1.49 mV
+  rms, a share too small to read;
+- twice for the pair (MINP and MINN four units of 10/3, MRP and MRN 8/3):
+  1.26 mV rms, so the pair gave about 1.1 mV too.
+
+A regular-threshold pair of the same size (nfet_01v8 for MINP, MINN, MRP
+and MRN) gave 1.88 mV rms and was not pursued.
+
+The second attempt lowered the loads' share by length, since the loads'
+gates sit on the replica's line and not in the signal path. The loads and
+the replica diode went to L = 8 (MLOADP and MLOADN 11.2/8), so that the
+loads' share falls with the square root of the area and with the lower
+gm/Id. With the replica diode at 4.24/8 the output common mode sat 15.3 mV
+from vcm (stab, tt, gain 8), and with twice the pair as well the spread fell
+to 0.83 mV rms (30 samples as above). But the second stage's common-mode
+return ratio at DC turned negative, -423 at tt and gain 8 (stab, extracted
+gm), so ``stability_cmfb_amp`` could not be read. The longer loads raise
+the stage nodes' common-mode impedance, and the loop that the break leaves
+closed (Rd, gm's output common mode, the pair's tail and the replica) then
+has a gain above one, as in section 1.17. Tails of 8/8 (MTAIL six units,
+MRT one) with the replica diode re-centred at 3.9/8 brought the tt return
+ratio back to +1451 (signal loop 71.3, common-mode loop 70.7 degrees), and
+the spread was 1.03 mV rms with the pair unchanged; but at ss the return
+ratio was -3381 and at ff only +77.5 (stab, gain 8). The attempt was
+dropped.
+
+The third attempt changed the first stage's load: the loads (11.2/8) took
+their gates from the common-mode feedback diode, so that the feedback
+steers all of their current and the replica no longer sets it. The steered
+devices were turned off, the diodes MCMDS and MCMDR went to 5/8 and the
+tails to 8/8. Every corner then held its output common mode within 37.7 mV
+of vcm (stab, gain 8, tt, ss and ff, extracted gm), but the common-mode
+return ratio at DC was -546 at tt and -237 at ss, and at ff, where it was
++2212, the common-mode loop crossed unity with -26.9 degrees. With all of
+the current steered, the common-mode loop has several times the gain and
+needs compensation of its own, and the loop that the break leaves closed
+still exceeds one. The attempt was dropped.
+
+Three attempts have been made and none was kept. By this analysis the row
+needs a second stage whose own offset stays within the budget's 0.6 mV at
+three sigma, 0.2 mV rms, seven times below the present spread. By area
+alone that is about fifty times the present input pair and loads, which the
+signal loop's margin does not allow with the present compensation, or a
+first stage whose common-mode control is built afresh, for example with a
+tail whose current does not follow its voltage, so that long loads no longer
+give the opened loop a gain above one. The row stays in ``signoff/pending``
+with its best figure, 0.706 mV in sample 4 at tt and gain 8 (whole CI run,
+gm extracted).
 
 2 Recorded runs
 ===============
