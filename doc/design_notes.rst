@@ -1371,6 +1371,59 @@ give the opened loop a gain above one. The row stays in ``signoff/pending``
 with its best figure, 0.706 mV in sample 4 at tt and gain 8 (whole CI run,
 gm extracted).
 
+1.22 Run time of the whole sign-off on a slower machine
+--------------------------------------------------------
+
+The whole ``.ci/run`` of commit f19d829, on a clean clone with an empty HOME
+and 8 cores of a 2.0 GHz Xeon, took 67 min 45 s (4,065 s), against 27 min
+45 s for commit 921b025 on the machine of the earlier run, with the same
+benches and rows. ``signoff run signoff/channel.toml`` took 3,631 s for its
+rows and 198 s for its faults, ``signoff/gm.toml`` about 3 minutes, and the
+build and pytest under one minute. The runs of the channel's rows, each timed
+from its deck to its log with eight at a time, add up to 386 minutes:
+
+===================  ======  ==================  ===============
+Bench                Runs    Time of one run      Sum (min)
+===================  ======  ==================  ===============
+channel              17      493 to 785 s         193
+gain                 78      50 to 82 s           84
+stab                 12      155 to 335 s         43
+dacstep              8       177 to 290 s         29
+biaswin              3       234 to 256 s         12
+noise                3       166 to 200 s         9
+startup              3       166 to 177 s         8.5
+pd                   1       440 s                7.3
+===================  ======  ==================  ===============
+
+A run alone on the same machine is faster: the channel at tt and 1 MOhm took
+493 s alone against 785 s with seven others beside it, and the gain bench at
+tt and gain 8 took 46 s against 60 s (plain ngspice on the deck that
+``signoff sim`` wrote). The channel run alone took 15,851 accepted and 4,251
+rejected time points and 73,489 Newton iterations; device evaluation took
+326 s of its 477 s of analysis, and expanding and parsing the netlist about
+20 s more. In the gain run, 19 s of its 55 s went before the first analysis,
+most of it on the 920 resistor units of the DAC, gm and the second stage,
+and its first transient (120 us, 727 time points) is repeated inside its
+second (200 us, 926 points) to null the offset with Rb.
+
+With the times alone, the whole run needs about 280 CPU minutes, so a
+2-core machine of this speed would need about 145 minutes, above CI's limit
+of 120. Nothing was cut, since every run serves a row. The remedies found,
+none built yet, are:
+
+- gating the comparator's clock on the clocks of calibration that decide
+  nothing (it fires at all 47 and decides at 15, section 1.18), which takes
+  a new output of the logic and would also lower the comparator's kick on
+  sens;
+- continuing the gain bench's first transient with ``stop`` and ``resume``
+  after Rb is set, instead of starting again from power-down, which would
+  save about a third of its time points.
+
+The row ``residual_dac_step`` now comes before the gain rows at 0.60 V in
+``signoff/channel.toml``, because its channel run, the longest kind, started
+last and ran alone for its last 11 minutes. The CI time stands in
+``signoff/pending`` as ``ci_time``.
+
 2 Recorded runs
 ===============
 
