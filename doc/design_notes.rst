@@ -1421,8 +1421,13 @@ none built yet, are:
 
 The row ``residual_dac_step`` now comes before the gain rows at 0.60 V in
 ``signoff/channel.toml``, because its channel run, the longest kind, started
-last and ran alone for its last 11 minutes. The CI time stands in
-``signoff/pending`` as ``ci_time``.
+last and ran alone for its last 11 minutes. In the whole ``.ci/run`` of
+commit 4389238 on the same machine its run started with the other channel
+rows, but the whole run took 73 min 57 s (4,437 s; 32,661 s of user and
+202 s of system CPU time, ``/usr/bin/time`` around ``.ci/run``), with
+4,093 s for the channel's rows, so the machine's speed varied more than the
+order saved. The figures of every row were those of the run of commit
+f19d829. The CI time stands in ``signoff/pending`` as ``ci_time``.
 
 2 Recorded runs
 ===============

@@ -39,8 +39,10 @@ The signal path and the calibration loop are shown below.
 ## 2 Results
 
 The tables below are taken from `spec/table.md` and the report of the whole
-`.ci/run` on a clean clone of commit 921b025 with an empty HOME (27 min 45 s
-on 8 cores, 170 CPU minutes). gm is simulated from its extracted layout (capacitance
+`.ci/run` on a clean clone of commit 4389238 with an empty HOME (73 min 57 s
+on 8 cores of a 2.0 GHz Xeon, 548 CPU minutes with eight runs at a time; every
+figure equals that of the run of commit 921b025, which took 27 min 45 s on a
+faster machine). gm is simulated from its extracted layout (capacitance
 only) in every bench, the stability bench included. The other four blocks are
 xschem schematics, and the logic runs as RTL in d_cosim in the channel bench
 (its kit-cell current is added by the bench's post step) and as kit cells in
@@ -122,11 +124,16 @@ Two commands are needed on a fresh machine, from the project's root.
 | `make`      | Netlists the blocks, draws and extracts gm, synthesises the logic and runs the whole channel at tt and 1 MOhm (about 7 minutes) |
 | `make test` | Builds everything, runs pytest and `signoff run` on every configuration, and prints `signoff/pending` |
 
-`.ci/run` installs what the tests need and calls `make test`. The whole
-`.ci/run` took 27 min 45 s on 8 cores and 170 CPU minutes, most of them in
-the 17 whole-channel transients of 4 to 6 minutes each and the 78 runs of
-the gain bench. A 2-core machine therefore needs an estimated 85 to 100
-minutes. `make crossings` and `make records` repeat the recorded runs of the
+`.ci/run` installs what the tests need and calls `make test`. Most of its
+time goes to the 17 whole-channel transients and the 78 runs of the gain
+bench. The whole `.ci/run` of commit 4389238 took 73 min 57 s on 8 cores of
+a 2.0 GHz Xeon (548 CPU minutes with eight runs at a time, about 280 by the
+times of single runs alone), and that of commit 921b025 took 27 min 45 s and
+170 CPU minutes on a faster machine. A 2-core machine therefore needs an
+estimated 85 to 100 minutes at the speed of the faster machine and about 145
+minutes at that of the slower one, which is above CI's 120-minute limit; that
+stands open as `ci_time` in `signoff/pending` (design notes, section 1.22).
+`make crossings` and `make records` repeat the recorded runs of the
 design notes (section 2), and `make settle-slow` runs the channel at
 8.6 MOhm with 10 pF and a wait of 24 clocks, about 2.5 ms of transient, which
 is too long for CI.
