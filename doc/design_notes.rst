@@ -1335,7 +1335,7 @@ gates sit on the replica's line and not in the signal path. The loads and
 the replica diode went to L = 8 (MLOADP and MLOADN 11.2/8), so that the
 loads' share falls with the square root of the area and with the lower
 gm/Id. With the replica diode at 4.24/8 the output common mode sat 15.3 mV
-from vcm (stab, tt, gain 8), and with twice the pair as well the spread fell
+from vcm (stab, tt, gain 8, extracted gm), and with twice the pair as well the spread fell
 to 0.83 mV rms (30 samples as above). But the second stage's common-mode
 return ratio at DC turned negative, -423 at tt and gain 8 (stab, extracted
 gm), so ``stability_cmfb_amp`` could not be read. The longer loads raise
@@ -1345,7 +1345,7 @@ has a gain above one, as in section 1.17. Tails of 8/8 (MTAIL six units,
 MRT one) with the replica diode re-centred at 3.9/8 brought the tt return
 ratio back to +1451 (signal loop 71.3, common-mode loop 70.7 degrees), and
 the spread was 1.03 mV rms with the pair unchanged; but at ss the return
-ratio was -3381 and at ff only +77.5 (stab, gain 8). The attempt was
+ratio was -3381 and at ff only +77.5 (stab, gain 8, extracted gm). The attempt was
 dropped.
 
 The third attempt changed the first stage's load: the loads (11.2/8) took
@@ -1406,9 +1406,12 @@ most of it on the 920 resistor units of the DAC, gm and the second stage,
 and its first transient (120 us, 727 time points) is repeated inside its
 second (200 us, 926 points) to null the offset with Rb.
 
-With the times alone, the whole run needs about 280 CPU minutes, so a
-2-core machine of this speed would need about 145 minutes, above CI's limit
-of 120. Nothing was cut, since every run serves a row. The remedies found,
+Scaling each bench's sum in the table by the ratio of those two runs alone
+to the same runs beside others (0.63 for the channel, 0.74 for the rest), the
+whole run needs an estimated 280 CPU minutes when its runs do not share the
+machine, so a 2-core machine of this speed would need about 145 minutes,
+above CI's limit of 120. This is an estimate from two runs timed alone; no
+run on 2 cores was made. Nothing was cut, since every run serves a row. The remedies found,
 none built yet, are:
 
 - gating the comparator's clock on the clocks of calibration that decide
@@ -1421,12 +1424,14 @@ none built yet, are:
 
 The row ``residual_dac_step`` now comes before the gain rows at 0.60 V in
 ``signoff/channel.toml``, because its channel run, the longest kind, started
-last and ran alone for its last 11 minutes. In the whole ``.ci/run`` of
-commit 4389238 on the same machine its run started with the other channel
+last and ran alone for about 9 of its 11 minutes. In the whole ``.ci/run``
+of commit 4389238 on the same machine its run started with the other channel
 rows, but the whole run took 73 min 57 s (4,437 s; 32,661 s of user and
 202 s of system CPU time, ``/usr/bin/time`` around ``.ci/run``), with
-4,093 s for the channel's rows, so the machine's speed varied more than the
-order saved. The figures of every row were those of the run of commit
+4,093 s for the channel's rows. Its runs, timed as above, added up to 508
+minutes instead of 386 (channel 671 to 1,016 s, 261 minutes; gain 69 to
+111 s, 112 minutes), so the machine ran about a third slower than in the
+first run, which outweighed what the order saved. The figures of every row were those of the run of commit
 f19d829. The CI time stands in ``signoff/pending`` as ``ci_time``.
 
 2 Recorded runs

@@ -104,8 +104,8 @@ names another run.
        logic's kit-cell current in its post step, and the pd bench keeps
        the kit cells (design notes, sections 1.18 and 1.20). The README gives the time
        of the whole run. On a slower machine (2.0 GHz Xeon, 8 cores) the
-       whole run took 67 min 45 s, and a 2-core machine of that speed would
-       exceed CI's 120 minutes; that stays open as ``ci_time`` in
+       whole run took 67 and 74 minutes, and by estimate a 2-core machine of
+       that speed would exceed CI's 120 minutes; that stays open as ``ci_time`` in
        ``signoff/pending`` (design notes, section 1.22).
 
 2 Second review

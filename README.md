@@ -127,8 +127,8 @@ Two commands are needed on a fresh machine, from the project's root.
 `.ci/run` installs what the tests need and calls `make test`. Most of its
 time goes to the 17 whole-channel transients and the 78 runs of the gain
 bench. The whole `.ci/run` of commit 4389238 took 73 min 57 s on 8 cores of
-a 2.0 GHz Xeon (548 CPU minutes with eight runs at a time, about 280 by the
-times of single runs alone), and that of commit 921b025 took 27 min 45 s and
+a 2.0 GHz Xeon (548 CPU minutes with eight runs at a time, an estimated 280
+when its runs do not share the machine), and that of commit 921b025 took 27 min 45 s and
 170 CPU minutes on a faster machine. A 2-core machine therefore needs an
 estimated 85 to 100 minutes at the speed of the faster machine and about 145
 minutes at that of the slower one, which is above CI's 120-minute limit; that
