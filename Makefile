@@ -13,7 +13,7 @@ NETLISTS  := $(CELLS:%=build/%.spice)
 CONFIGS   := $(wildcard signoff/*.toml)
 RUNS      := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build channel test pytest modelcheck signoff pending settle-slow crossings records clean
+.PHONY: all build channel test pytest modelcheck signoff plots-check pending settle-slow crossings records clean
 
 all: channel
 
@@ -76,6 +76,15 @@ build/calib_cosim.vvp: rtl/calib.sv benches/calib_cosim.sv
 	iverilog -g2012 -o $@ rtl/calib.sv benches/calib_cosim.sv
 
 # ---------------------------------------------------------------------------
+# OpenROAD flow
+# ---------------------------------------------------------------------------
+.PHONY: flow
+
+# calib through the stock flow at slow and fast, kept in build/flow
+flow:
+	sh flow/run.sh
+
+# ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -95,6 +104,19 @@ build/gm/gm.gds: layout/gm.tcl
 # Picture of the drawn gm for the documents, committed
 layout-png: build/gm/gm.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=build/gm/gm.gds -rd png=doc/gm_layout.png -rd width=900
+
+# ---------------------------------------------------------------------------
+# Datasheet plots
+# ---------------------------------------------------------------------------
+# Drawn from what a whole signoff run of the channel leaves in PLOTRUN. CI
+# can set PLOTDIR to a folder in build/ to leave the committed pictures alone.
+PLOTRUN ?= build/signoff/channel
+PLOTDIR ?= doc
+
+.PHONY: plots
+
+plots:
+	$(PYTHON) scripts/datasheet_plots.py $(PLOTRUN:%=--run %) --out $(PLOTDIR)
 
 # ---------------------------------------------------------------------------
 # Runs
@@ -151,11 +173,29 @@ records: build
 	-signoff sim signoff/channel.toml ramp --corner tt,ss,ff \
 	    --out build/signoff/records-ramp
 
+# ---------------------------------------------------------------------------
+# Records on the model
+# ---------------------------------------------------------------------------
+# Calibration over 200 values of Rb and the DAC's steps over every code, on
+# the model with each corner's parameters.
+.PHONY: model-records
+model-records: build
+	signoff sim signoff/channel.toml model --corner tt,ss,ff --samples 0 \
+	    --out build/signoff/model-records
+	$(PYTHON) scripts/model_records.py --params build/signoff/model-records/spec/model \
+	    --corners tt,ss,ff --count 200 --out doc/model_records.rst \
+	    --notes doc/model_records_notes.rst
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: build pytest modelcheck signoff pending
+# The plots are drawn from this run into build/plots, which shows that the
+# script reads its outputs; the committed pictures in doc/ stay as they are.
+plots-check:
+	$(MAKE) plots PLOTDIR=build/plots
+
+test: build pytest modelcheck signoff plots-check pending
 
 clean:
 	rm -rf build

@@ -155,6 +155,22 @@ end
 echo "dac_code = $&dac_code"
 echo "bias_code = $&bias_code"
 echo "err_flag = $&err_flag"
+
+* Trace for the datasheet, on the 200 ns grid of the tran line (about
+* 460 kB). linearize makes its own plot current, so it comes after every
+* measure, and the codes are decoded after it to keep them whole numbers.
+linearize v(sens) v(output) v(pdlevel) v(donelevel)
++         v(dac7) v(dac6) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0)
++         v(bias6) v(bias5) v(bias4) v(bias3) v(bias2) v(bias1) v(bias0)
+let sens_trace = v(sens)
+let output_trace = v(output)
+let pd_trace = v(pdlevel)
+let done_trace = v(donelevel)
+let dac_trace = (v(dac7) gt 0.9) * 128 + (v(dac6) gt 0.9) * 64 + (v(dac5) gt 0.9) * 32 + (v(dac4) gt 0.9) * 16 + (v(dac3) gt 0.9) * 8 + (v(dac2) gt 0.9) * 4 + (v(dac1) gt 0.9) * 2 + (v(dac0) gt 0.9)
+let bias_trace = (v(bias6) gt 0.9) * 64 + (v(bias5) gt 0.9) * 32 + (v(bias4) gt 0.9) * 16 + (v(bias3) gt 0.9) * 8 + (v(bias2) gt 0.9) * 4 + (v(bias1) gt 0.9) * 2 + (v(bias0) gt 0.9)
+set wr_singlescale
+set wr_vecnames
+wrdata channel_trace.data sens_trace output_trace pd_trace done_trace dac_trace bias_trace
 quit
 .endc
 

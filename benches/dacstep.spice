@@ -75,6 +75,9 @@ set num_threads=1
 save v(vam) v(xdut.sum) v(vref) i(vmdac)
 dc vcode 0 255 1
 
+* VAM at every code for the datasheet
+wrdata dacstep_vam.data v(vam)
+
 * ---------------------------------------------------------------------------
 * State: bias current from expbias, summing node held at vref
 * ---------------------------------------------------------------------------

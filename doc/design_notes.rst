@@ -1434,6 +1434,70 @@ minutes instead of 386 (channel 671 to 1,016 s, 261 minutes; gain 69 to
 first run, which outweighed what the order saved. The figures of every row were those of the run of commit
 f19d829. The CI time stands in ``signoff/pending`` as ``ci_time``.
 
+1.23 Logic bench and flow
+-------------------------
+
+The first run of the self-checking logic bench reported unknown outputs in
+eight cases whose outputs were all known. Icarus 13 returns a wrong
+``$isunknown`` of a concatenation of array words inside an automatic
+function. The bench now finds unknown bits with a reduction XOR, and the
+planted fault ``index_without_reset``, applied to a copy of the tree, still
+gives 231 unknown bits in the reset test and 65 failed cases in the logic
+bench.
+
+The flow's report parser first rejected the real run, because the flow's
+metrics file keeps six significant digits (4996.86 ns against 4996.8563 ns
+in the timing report) and the parser's cross-check allowed 1 ps. It now
+allows 1 ps or 2e-6 of the value, whichever is larger, and its tests show
+that a disagreement of 0.04 ns still fails.
+
+1.24 Real-number model and its bench
+------------------------------------
+
+The model bench met the faults below while it was built. Each figure comes
+from ``signoff sim signoff/channel.toml model`` (blocks on the schematic,
+gm extracted) unless it names another run.
+
+- A DC sweep of the bias index needed ngspice's transient fallback at some
+  points at ss, because under the HSPICE-compatible settings every DC point
+  is solved from scratch. The expbias parameter deck now releases pd for
+  each index in a transient of 50 us, which agrees with the DC values
+  within 0.2 % where both converge.
+- Without power-down between indices the low range settles slowly after a
+  carry (index 0 after index 21 was still 23 % off after 20 us at ss, index
+  12 was 4 % off). This is the design's behaviour, and the model leaves it
+  out, as its README section says.
+- Icarus 13 compares string case items as vectors of the wrong width, so
+  parameter names were misread. The model reads its parameter file with an
+  if chain. ``before`` and ``after`` are keywords in SystemVerilog and were
+  renamed.
+- ngspice's ``meas`` keeps seven digits, so bit weights measured at 0.5 V
+  were coarse. The DAC deck now averages VAM − vref.
+- ``let code = v(code)[0]`` replaced the node's own vector and lost the code
+  step. The vector was renamed.
+- Nulling the comparator's offset at gain 8 left about 0.2 mV at the input
+  while the bias was still settling. The ramp now spans ±36 mV, 2 mV for
+  each decision.
+- Codes read at the instant that done rose showed the old index. They are
+  read 1 ns later.
+- The first DAC decision waits 2·wait + 1 clocks, which the plan's wake-up
+  count left out, so the wake-up is 47 clocks (472 us) at 1 MOhm with a wait
+  of 2 and 2452 us at 10 MOhm with a wait of 24.
+
+The bench gave read_ppm of 986.3, 986.2 and 985.8 ppm and step_err_pct of
+0.55, 0.65 and 0.46 % at tt, ss and ff, with wake10_us of 2452 us. The
+planted fault ``gain128_tap_short`` (taps of gain 128 on unit 240 of 256),
+applied to a copy of the tree, gave read_ppm of 924.9, 924.9 and 924.3 ppm
+and step_err_pct of 0.53, 0.62 and 0.45 %, so ``model_read`` catches it and
+``model_agreement`` alone would not. Those runs had the bench's parameter
+decks three at a time, and the bench now runs them one at a time, which
+does not change a figure.
+
+The records on the model (Records on the real-number model) found one
+failure, a residual of -0.680 mV at ss and 391.9 kOhm, which a whole-channel
+transient on transistors did not show (0.025 mV). It is a fault of the
+model's recovery from the rail and stands open in ``signoff/pending``.
+
 2 Recorded runs
 ===============
 

@@ -31,8 +31,9 @@ names another run.
        (60 kOhm at tt left 0.96 mV).
      - blocks residual
      - SAR runs with half low, half rises after the last bit.
-     - ``residual`` and ``residual_mismatch`` rows (channel bench); the
-       logic bench case of 196.23 LSB is open.
+     - ``residual`` and ``residual_mismatch`` rows (channel bench), and the
+       logic bench's case of 196.23 LSB, which ends on code 196 with half
+       high (``logic_bench`` row, around the model).
    * - R2
      - Bias decisions at DAC code 255 let a lagging reading settle above the
        span (0.721 MOhm, 10 pF left 10.6 mV).
@@ -86,14 +87,17 @@ names another run.
      - A wait of 0 reused the previous decision.
      - minor
      - A wait below 1 counts as 1.
-     - Logic bench case with wait = 0 (open, the logic bench is not built).
+     - The logic bench's case with wait = 0, which must drive the same
+       outputs as wait = 1 at every clock (``logic_bench`` row).
    * - R11
      - A shorted sensor kept 52 uA flowing.
      - minor
      - Bias index back to 0 on err.
      - ``open_sensor`` and ``shorted_sensor`` rows (channel bench at
        1e12 and 1 Ohm, tt) and the same runs at ss and ff (design
-       notes, section 2.3); the logic bench cases are open.
+       notes, section 2.3), and the logic bench's open and shorted sensor
+       cases, which end with err and done high and the bias index at 0
+       (``logic_bench`` row).
    * - R12
      - The whole-channel transient might not fit the CI time.
      - risks CI time

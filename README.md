@@ -115,7 +115,110 @@ bias decision, which must cover the sensor's Rb·C.
 | done, err  | output    | calibration finished, no valid bias index found    |
 | bias[6:0], dac[7:0] | output | stored codes; Rb follows from both           |
 
-## 4 Use
+## 4 Real-number model
+
+`model/channel.sv` holds `channel_model`, a real-number model of the channel
+for the sensor chip's simulations. It instantiates the calibration logic of
+`rtl/calib.sv` unchanged and replaces the five analog blocks by the
+equations below, which advance on a fixed step of 50 ns (`step_time`).
+
+| Block   | Model                                                                                   |
+|---------|-----------------------------------------------------------------------------------------|
+| sensor  | C·dVsens/dt = IR − Vsens/(Rb·(1 + dR/Rb)), with C = csens                                |
+| expbias | IR = Ib·5^c·1.121^f·(1 + ir_err_L) with L = 14c + f, falling to 0 over the last ir_knee below ir_open; 0 in power-down, rising as 1 − exp(−t/bias_tau) after pd falls |
+| dac     | VAM = vref + dac_offset + the weights of the bits that are set + dac_half when half is high; vam_pd in power-down |
+| gm, amp | vout settles with amp_tau towards A·(1 + gain_err_A)·(Vsens − VAM − offset_A + noise), held within vout_min to vout_max; A is 128 while the logic calibrates and the gain pins once done; the gain rises as 1 − exp(−t/loop_tau) after pd falls; vout_pd in power-down |
+| cmp     | q = (vout > cmp_offset), taken cmp_delay after each falling clk edge and held through the rising edge; done stops it; q_pd in power-down |
+| noise   | input-referred, a seeded sequence sampled at twice noise_band with an rms of noise_density·√noise_band, joined by straight lines |
+
+An open sensor therefore settles at ir_open and a short at 0, and both end
+with err high. The model leaves out the settling of IR after a code change
+(after a carry in the low range the bias takes tens of microseconds), the
+output resistance of expbias, any capacitance on sens other than csens, the
+DAC's settling and any nonlinearity that the bit weights do not carry, gm's
+linear range inside the output swing, recovery from saturation beyond the
+first-order time constant, the comparator's kick, metastability and noise,
+the supply current and mismatch. Its noise is the 1 to 100 Hz density of the
+noise bench at 10 MOhm, applied at every Rb.
+
+The ports are fixed, because the logic bench uses the same interface. Real
+ports work in Icarus 13 as declared.
+
+| Port        | Direction | Meaning                                          |
+|-------------|-----------|--------------------------------------------------|
+| clk         | input     | 100 kHz from the bench                           |
+| pd          | input     | high is off                                      |
+| wait_clocks | input     | wait[4:0]                                        |
+| gain        | input     | 00 is 8, 01 is 32, 10 and 11 are 128             |
+| rb          | input     | sensor baseline in ohm (1 for a short, 1e12 for an open) |
+| csens       | input     | sensor capacitance in F                          |
+| dr_ppm      | input     | dR/Rb in ppm                                     |
+| vsens, vam  | output    | sensor and DAC voltages in V                     |
+| vout        | output    | outp − outn in V                                 |
+| bias, dac, half, done, err | output | as the channel's pins               |
+
+The parameters have nominal values built in. `+model_params=FILE` replaces
+them at time 0 from a file of `name value` lines (SI units, `#` starts a
+comment line), and an unknown name or a line without a value stops the run.
+`+model_seed=N` seeds the noise in place of noise_seed. The model bench
+writes every parameter from block benches at its corner.
+
+| Parameter | Unit | Meaning | Taken from |
+|-----------|------|---------|------------|
+| ib | A | base current, 60 nA | bench value |
+| ir_err_0 to ir_err_59 | | IR error of each index | `benches/model_expbias.spice`, each index with Rb set for 0.65 V |
+| ir_open, ir_knee | V | open-sensor level; width of the compliance knee (0.1 V, not measured) | `benches/model_expbias.spice` |
+| bias_tau, loop_tau | s | settling of IR and of the bias sinks after pd falls, 1 % time over ln 100 | `benches/model_expbias.spice` |
+| vref, dac_offset | V | reference at the pin; VAM(0) − vref | `benches/model_dac.spice` |
+| dac_bit_0 to dac_bit_7, dac_half | V | weight of each bit and of half | `benches/model_dac.spice` |
+| vam_pd | V | VAM in power-down | `benches/model_dac.spice` |
+| gain_err_8, gain_err_32, gain_err_128 | | Gm·Rd against 8, 32 and 128, for ±0.25 V at the output | `benches/model_gain.spice` |
+| offset_8, offset_32, offset_128 | V | input offset of gm and amp at each gain | `benches/model_gain.spice` |
+| amp_tau | s | 63 % time of a two-code DAC step at gain 128 | `benches/model_gain.spice` |
+| vout_max, vout_min, vout_pd | V | output swing; output in power-down | `benches/model_gain.spice` |
+| cmp_offset, cmp_delay, q_pd | V, s, | threshold at the comparator's input; decision time; q in power-down | `benches/model_cmp.spice` |
+| noise_density, noise_band | V/√Hz, Hz | input noise over 1 to 100 Hz at 10 MOhm divided by √99; 100 Hz | `benches/noise.spice` |
+| noise_seed, step_time | , s | seed of the noise; time step | bench values |
+
+The model bench, `python3 scripts/model_bench.py`, is a command bench of
+`signoff/channel.toml`. At each corner it runs the five parameter benches,
+one ngspice at a time, writes `model_params.txt` in its run folder, and
+runs the model in Icarus (`benches/model_run.sv`) at Rb = 1 MOhm with 5 pF
+and a wait of 2: pd release, calibration, then dR/Rb stepped by +1000 ppm at
+gain 128. It then applies the model's bias index, DAC code and half to the
+blocks on transistors (`benches/model_chain.spice`) and takes the same step.
+The windows are those of the channel bench, 15 us before the step and 25 to
+40 us after, and read_ppm = (after − before)/(128·Vsens)·1e6. No parameter
+comes from the transistor step. Last, the model alone wakes at 10 MOhm with
+the wait of the rule below. The bench prints the figures in the table.
+
+| Figure | Meaning |
+|--------|---------|
+| read_ppm | the model's own reading of the step (row model_read) |
+| step_err_pct | 100·abs(model step − transistor step)/abs(transistor step) (row model_agreement) |
+| wake10_us | pd fall to done rise at 10 MOhm (row wake_up_10meg_model) |
+| wait10 | the wait used at 10 MOhm |
+
+The wait is the smallest whose wait + 1 clocks cover five time constants of
+Rb·C, and at least 1. This gives 2 at 1 MOhm and 24 at 10 MOhm with 5 pF. An
+Rb·C above 64 us needs more than the 31 clocks that the pins hold, and the
+bench then stops.
+
+The bench at one corner runs as
+`signoff sim signoff/channel.toml model --corner tt --samples 0 --out build/signoff/model-tt`.
+`make
+model-records` runs it at tt, ss and ff one after another, then calibrates
+the model over 200 values of Rb with each corner's parameters and sweeps its
+DAC over every code. Its results are in "Records on the real-number model".
+The model alone runs with
+
+    iverilog -g2012 -o model_run.vvp model/channel.sv rtl/calib.sv benches/model_run.sv
+    vvp -n model_run.vvp +model_params=FILE +rb=1e6 +csens=5e-12 +wait=2 +gains=1
+
+where `+gains=1` adds the residual at gains 32 and 8 and `+dac_sweep=1`
+prints VAM at every code instead.
+
+## 5 Use
 
 Two commands are needed on a fresh machine, from the project's root.
 
@@ -133,16 +236,26 @@ when its runs do not share the machine), and that of commit 921b025 took 27 min 
 estimated 85 to 100 minutes at the speed of the faster machine and about 145
 minutes at that of the slower one, which is above CI's 120-minute limit; that
 stands open as `ci_time` in `signoff/pending` (design notes, section 1.22).
-`make crossings` and `make records` repeat the recorded runs of the
-design notes (section 2), and `make settle-slow` runs the channel at
-8.6 MOhm with 10 pF and a wait of 24 clocks, about 2.5 ms of transient, which
-is too long for CI.
+Other targets serve runs outside CI.
 
-## 5 Tools
+| Command              | What it does                                                          |
+|----------------------|-----------------------------------------------------------------------|
+| `make flow`          | Takes calib through the stock OpenROAD flow into `build/flow`         |
+| `make plots`         | Draws the datasheet's plots into `doc/` from a whole run in `build/signoff/channel` |
+| `make model-records` | Calibrates the model over 200 values of Rb at tt, ss and ff and sweeps its DAC, into "Records on the real-number model" |
+| `make crossings`, `make records` | Repeat the recorded runs of the design notes (section 2) |
+| `make settle-slow`   | Runs the channel at 8.6 MOhm with 10 pF and a wait of 24 clocks, about 2.5 ms of transient |
+
+`make test` also draws the plots into `build/plots` from its own run, which
+shows that the plot script reads that run's outputs.
+
+## 6 Tools
 
 The project needs the sign-off command `signoff`, with xschem, Magic, Netgen,
 KLayout, Yosys (with `read_slang`), Icarus Verilog, ngspice with its d_cosim
-code model and the SKY130 PDK under `$PDK_ROOT`. `signoff run` judges every
+code model, OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 PDK
+under `$PDK_ROOT`, and Python with pytest and matplotlib (`.ci/run` installs
+both). `signoff run` judges every
 row of the specification. Its last line is the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`, which CI prints.
