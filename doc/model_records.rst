@@ -14,14 +14,14 @@ whole-channel transient.
 
 The records were made by the run below.
 
-==========  ==============================================================
-Item        Value                                                         
-==========  ==============================================================
-Command     make model-records                                            
-Parameters  build/signoff/model-records/spec/model/CORNER/model_params.txt
-Revision    dfac1f5 with uncommitted changes                              
-Date        2026-12-23                                                    
-==========  ==============================================================
+==========  ====================================================================
+Item        Value                                                               
+==========  ====================================================================
+Command     the two commands of make model-records, run by hand after make build
+Parameters  build/signoff/model-records/spec/model/CORNER/model_params.txt      
+Revision    c1f2916                                                             
+Date        2026-12-23                                                          
+==========  ====================================================================
 
 2 Calibration over Rb
 ---------------------
