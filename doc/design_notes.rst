@@ -1494,9 +1494,11 @@ decks three at a time, and the bench now runs them one at a time, which
 does not change a figure.
 
 The records on the model (Records on the real-number model) found one
-failure, a residual of -0.680 mV at ss and 391.9 kOhm, which a whole-channel
-transient on transistors did not show (0.025 mV). It is a fault of the
-model's recovery from the rail and stands open in ``signoff/pending``.
+failure, a residual of -0.680 mV at ss and 391.9 kOhm, which whole-channel
+transients on transistors at ss from 391.9 to 392.2 kOhm did not show (at
+most 0.299 mV, with the trial of the failing bit as close as about 0.1 mV to
+Vsens). It is a fault of the model's recovery from the rail and stands open
+in ``signoff/pending``.
 
 2 Recorded runs
 ===============

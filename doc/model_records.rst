@@ -115,15 +115,26 @@ which is 3.6 times the model's 4.17 us time constant at ss. The output is then s
 0.68 mV below VAM(112) with half. At ss and 9.26 MOhm calibration also ends
 on code 112, 0.593 mV below, just inside the limit; that run was not traced.
 
-The model's recovery is first order. The transistor second stage recovers
-more slowly than that from the rail (amp_tb at tt, schematic: 53 mV off its
-settled output 15 us after leaving the rail), so the same failure was looked
-for on transistors. A whole-channel transient at ss, 391.9 kOhm, 5 pF and a
-wait of 2 (``signoff sim signoff/channel.toml channel --corner ss --at
-rb=391.9e3 --at csens=5p``, schematic blocks with gm extracted, tree of
-commit dfac1f5 with the model's files added) ended on bias code 64 and DAC
-code 111 with a residual of 0.025 mV, and read the 1000 ppm step as
-996.8 ppm. The wait does not bear on the failing decision, which is the
-fourth of the successive approximation. The failure is therefore one of the
-model, whose step after the rail differs from that of the transistors, and
-it stands open in ``signoff/pending`` as ``model_records``.
+The model's recovery is first order. The transistor second stage alone
+recovers more slowly than that from the rail (amp_tb at tt, schematic: 53 mV
+off its settled output 15 us after leaving the rail), so the same failure was
+looked for on transistors, in whole-channel transients at ss with 5 pF and a
+wait of 2 (schematic blocks with gm extracted). The first, at 391.9 kOhm
+(``signoff sim signoff/channel.toml channel --corner ss --at rb=391.9e3 --at
+csens=5p``, tree of commit dfac1f5 with the model's files added), ended on
+bias code 64 and DAC code 111 with a residual of 0.025 mV and read the
+1000 ppm step as 996.8 ppm. Since Vsens on transistors differs a little from
+the model's, four more runs moved Rb up through the window in which the
+trial of code 112 lies just above Vsens (``--at rb=391.96e3,392.0e3`` and
+``--at rb=392.1e3,392.2e3`` with ``--samples 0``, tree of commit 79e6bc1).
+At 391.96, 392.0 and 392.1 kOhm calibration ended on code 111 with residuals
+of 0.073, 0.137 and 0.299 mV, so that at 392.1 kOhm code 112 lay about
+0.1 mV above Vsens, a third of the margin at which the model fails, and was
+still rejected; at 392.2 kOhm it ended on code 112 with 0.298 mV. Every run
+ended on bias code 64 and read the step as 996.8 ppm. The wait does not bear
+on the failing decision, which is the fourth of the successive
+approximation. In the channel the transistors therefore come back from the
+rail fast enough for that decision where the model does not; the failure is
+one of the model, whose step after the rail is slower than that of the
+transistors in the channel, and it stands open in ``signoff/pending`` as
+``model_records``.
