@@ -137,17 +137,20 @@ Outputs                   200 fF on outp and outn, 20 fF on done and err
 
 The table below gives each row of the specification at its corners. The
 figures come from the report of the whole ``.ci/run`` on a clean clone of
-commit 4389238 (73 min 57 s on 8 cores of a 2.0 GHz Xeon, verdict SIGNOFF
+commit 7575296 (51 min 49 s on 8 cores of an AMD EPYC, verdict SIGNOFF
 OPEN), as the README's results section records them, and are the worst over
 the corners. That record holds the worst figure and its place only, so the
 figure at each of the other corners is not listed here. In every row of the
 channel benches gm is simulated from its extracted layout (capacitance only)
 and the other four analog blocks from their schematics. The channel bench
 runs the logic as RTL in d_cosim and adds its kit-cell current, and the
-power-down bench runs the logic as kit cells. No figure below comes from the
-model.
+power-down bench runs the logic as kit cells. The rows whose view is model
+come from the real-number model with parameters from block benches on the
+schematic (gm extracted) at each corner, the logic rows from Icarus, and the
+flow rows from calib routed by the stock OpenROAD flow; no other figure
+comes from the model.
 
-.. list-table:: Rows of the specification (whole CI run of commit 4389238)
+.. list-table:: Rows of the specification (whole CI run of commit 7575296)
    :header-rows: 1
    :widths: 24 14 12 10 22 10 8
 
@@ -286,51 +289,51 @@ model.
      - met
    * - Logic self-checking bench
      - at most 0
-     - not yet measured
+     - 0
      - none
-     - model, Icarus
-     -
-     - pending
+     - model with RTL, Icarus
+     - 67 cases
+     - met
    * - Model against transistors
      - at most 5 %
-     - not yet measured
+     - 0.645 %
      - tt, ss, ff
-     - model and transistors
+     - ss, model and transistors
      - 1 MOhm, gain 128
-     - pending
+     - met
    * - Wake-up at 10 MOhm, stretch
      - at most 3000 us
-     - not yet measured
+     - 2452 us
      - tt, ss, ff
-     - model
-     - 10 MOhm
-     - pending
+     - every corner, model
+     - 10 MOhm, 5 pF, wait 24
+     - met
    * - Flow, setup slack
      - at least 0 ns
-     - not yet measured
+     - 4996.9 ns
      - slow, fast
-     - routed logic
+     - slow, routed logic
      - 5 % derate
-     - pending
+     - met
    * - Flow, hold slack
      - at least 0 ns
-     - not yet measured
+     - 0.120 ns
      - slow, fast
-     - routed logic
+     - fast, routed logic
      - 5 % derate
-     - pending
+     - met
    * - Flow, routing and DRC violations
      - at most 0
-     - not yet measured
+     - 0
      - none
      - routed logic
-     -
-     - pending
+     - antenna too
+     - met
 
 The project holds the channel to rows of its own for cases that the rows
 above would not see. Their figures come from the same run.
 
-.. list-table:: Rows of the project (whole CI run of commit 4389238)
+.. list-table:: Rows of the project (whole CI run of commit 7575296)
    :header-rows: 1
    :widths: 34 14 14 30 8
 
@@ -379,6 +382,11 @@ above would not see. Their figures come from the same run.
      - 0.800 mV
      - tt, sample 5, schematic
      - met
+   * - Model's reading of a 1000 ppm step at 1 MOhm, gain 128
+     - 950 to 1050 ppm
+     - 985.8 ppm
+     - ff, model
+     - met
 
 ``signoff run signoff/gm.toml`` passed in the same run. The drawn gm has no
 DRC error in KLayout or Magic, its LVS matches, and its gain error is
@@ -387,8 +395,15 @@ DRC error in KLayout or Magic, its LVS matches, and its gain error is
 The mismatch residual is not met. In sample 4 the second stage's own offset
 reaches the output unscaled and adds 0.40 mV at gain 8, which calibration at
 gain 128 does not see. The row stands in ``signoff/pending`` with three
-recorded attempts (design notes, section 1.21). The rows of the model, of
-the logic bench and of the flow are not built yet, so they have no figure.
+recorded attempts (design notes, section 1.21).
+
+The four planted faults of ``tests/faults/`` were caught in the same run:
+taps of gain 32 shorted in the second stage by ``gain_error`` (6.84 % at
+ff, gain 32), taps of gain 128 on the wrong unit by the model's reading
+(924.3 ppm at ff, which ``model_agreement`` alone would not see, since the
+model and the transistors move together), a bias index register without
+reset by the reset test (231 unknown output bits), and an open bus of gm's
+Rs in the layout script by LVS.
 
 6 Error budgets
 ===============
@@ -400,9 +415,8 @@ The resolution row integrates the input-referred noise from 1 to 100 Hz at
 Rb = 10 MOhm and gain 128, and takes six times its rms over Vsens. ngspice
 has no periodic noise analysis, so the comparator and the logic are quiet
 in this estimate. The shares below come from ``signoff sim`` of the noise
-bench at tt, ss and ff on the tree of commit dfac1f5, with gm extracted and
-the other blocks as schematics, and equal the figures of the whole CI run
-where that run records them (169.7 ppm at ss). Each block's share is the
+bench at tt, ss and ff in the whole CI run of commit 7575296 (its post-step
+logs), with gm extracted and the other blocks as schematics. Each block's share is the
 root sum of squares of its devices' input noise (ngspice's summary of
 ``.noise``, added up per block by ``scripts/noise_ppm.py``).
 
@@ -434,7 +448,7 @@ noise of a bare 10 MOhm at 70 C for comparison.
    :width: 90 %
 
    Input-referred noise density at 10 MOhm and gain 128 (noise bench, tt, ss
-   and ff, ``signoff sim`` on the tree of commit dfac1f5, gm extracted).
+   and ff, whole CI run of commit 7575296, gm extracted).
 
 6.2 DAC step and residual
 -------------------------
@@ -454,7 +468,7 @@ exceed 0.6 mV for an Rb whose Vsens falls beside that step.
    * - Rounding, LSB/2 with the span held at 0.2 V
      - 0.39
      - 0.388 mV at ff (span 198.05 mV over 255 steps), and half the largest
-       step 0.399 mV at ff (dacstep, ``signoff sim``, tree of commit dfac1f5,
+       step 0.399 mV at ff (dacstep, whole CI run of commit 7575296,
        schematic)
    * - DAC differential nonlinearity
      - 0.05
@@ -469,16 +483,16 @@ exceed 0.6 mV for an Rb whose Vsens falls beside that step.
    * - Second-stage offset moved by a gain change
      - 0.07
      - 0.40 mV at gain 8 in mismatch sample 4 (whole CI run of commit
-       4389238), from an output-referred offset whose spread is 1.49 mV rms
+       7575296), from an output-referred offset whose spread is 1.49 mV rms
        (design notes, section 1.21); over budget
    * - Total
      - 0.59
      - 0.348 mV without mismatch (ss, 60 kOhm), 0.706 mV in sample 4 (whole
-       CI run of commit 4389238)
+       CI run of commit 7575296)
 
-The DAC sweep of every code with half low gave the figures below (dacstep,
-``signoff sim`` at tt, ss and ff on the tree of commit dfac1f5, DAC and
-expbias as schematics, vam loaded by the gate of gm's input device).
+The DAC sweep of every code with half low gave the figures below (dacstep
+at tt, ss and ff in the whole CI run of commit 7575296, DAC and expbias as
+schematics, vam loaded by the gate of gm's input device).
 
 ==========  ============  ============  ==========  =============  ==========
 Corner      Largest step  Least step    Span        DNL            hold
@@ -497,14 +511,14 @@ the sweep. The steps of the same runs are plotted below.
 .. figure:: plot_dac_steps.png
    :width: 90 %
 
-   Step from each code k to k + 1, half low (dacstep, tt, ss and ff,
-   ``signoff sim`` on the tree of commit dfac1f5, schematic).
+   Step from each code k to k + 1, half low (dacstep, tt, ss and ff, whole
+   CI run of commit 7575296, schematic).
 
 6.3 Gain
 --------
 
 The gain error at each setting is split as below. The figures come from the
-whole CI run of commit 4389238 unless a line names another run.
+whole CI run of commit 7575296 unless a line names another run.
 
 .. list-table:: Gain-error budget
    :header-rows: 1
@@ -557,8 +571,7 @@ Total after the first edge                          29 + 9·wait
 The wake-up time is therefore (29 + 9·wait) clocks plus the time from the
 fall of pd to the next rising edge of clk. With wait = 2 this is 470 us
 after that edge, 472.0 us in the channel bench, where pd falls 2 us before
-an edge (whole CI run of commit 4389238 at every corner, and ``signoff sim``
-of the channel at tt, 1 MOhm and 5 pF on the tree of commit dfac1f5). With
+an edge (whole CI run of commit 7575296 at every corner). With
 wait = 24 it is 2450 us after the edge, and the channel bench at 8.6 MOhm
 with 10 pF gave 2452 us on an earlier tree (design notes, section 2.6).
 
@@ -596,9 +609,9 @@ were calibrated on transistors.
 =============  =======  ======  ==============  ==========  ================================
 Rb             C        wait    Residual (mV)   Wake (us)   Run
 =============  =======  ======  ==============  ==========  ================================
-1 MOhm         5 pF     2       0.256 at tt     472.0       ``signoff sim``, tree of dfac1f5
+1 MOhm         5 pF     2       0.256 at tt     472.0       whole CI run of commit 7575296
 0.72 MOhm      10 pF    2       0.034 to 0.154  472.0       design notes, section 2.2
-1.091 MOhm     10 pF    2       0.151 at ss     –           whole CI run of commit 4389238
+1.091 MOhm     10 pF    2       0.151 at ss     –           whole CI run of commit 7575296
 8.6 MOhm       10 pF    24      0.302 at tt     2452        design notes, section 2.6
 =============  =======  ======  ==============  ==========  ================================
 
@@ -618,8 +631,8 @@ dR/Rb = 1000 ppm.
    :width: 90 %
 
    Vsens, the bias index and DAC code, and the output after pd falls
-   (channel bench, tt, 1 MOhm, 5 pF, ``signoff sim`` on the tree of commit
-   dfac1f5, gm extracted, logic as RTL in d_cosim). The dashed line marks
+   (channel bench, tt, 1 MOhm, 5 pF, whole CI run of commit 7575296, gm
+   extracted, logic as RTL in d_cosim). The dashed line marks
    the fall of pd and the dotted line the rise of done.
 
 The codes that calibration chooses over the range of Rb are plotted below
@@ -637,9 +650,8 @@ puts Vsens above VAM(192), while the model's index 21 gives the ideal
    :width: 90 %
 
    Vsens after calibration and the bias index kept, against Rb (logic
-   bench, real-number model in Icarus, ``signoff sim`` on the tree of
-   commit dfac1f5 with the logic bench added; not yet part of a whole CI
-   run).
+   bench, real-number model at its nominal parameters in Icarus, whole CI
+   run of commit 7575296).
 
 8 Area
 ======
@@ -647,12 +659,13 @@ puts Vsens above VAM(192), while the model's index 21 gives the ideal
 The areas below are those of the drawn or routed blocks. The other analog
 blocks are not drawn.
 
-=====================  ====================  ====================================
+=====================  ====================  ==========================================================
 Block                  Area                  Source
-=====================  ====================  ====================================
+=====================  ====================  ==========================================================
 gm                     43,546 um²            layout, 254 × 172 um
-calib, routed          not yet measured      routed_area_um2 of the OpenROAD flow
-=====================  ====================  ====================================
+calib, routed          6,245.7 um²           die of the OpenROAD flow, core 5,607.9 um² (whole CI run
+                                             of commit 7575296)
+=====================  ====================  ==========================================================
 
 9 Plots
 =======
@@ -660,9 +673,8 @@ calib, routed          not yet measured      routed_area_um2 of the OpenROAD flo
 The plots of sections 6 and 7 are drawn by ``scripts/datasheet_plots.py``
 from what a whole ``signoff run signoff/channel.toml`` leaves in
 ``build/signoff/channel``, with ``make plots`` (PLOTDIR moves them out of
-``doc``). The committed plots were drawn from the ``signoff sim`` runs that
-their captions name, and the benches of those runs differ from commit
-dfac1f5 only by the data files that they write for the plots. The script
+``doc``). The committed plots were drawn from the whole CI run of commit
+7575296 (``make plots PLOTRUN=`` its run folder). The script
 refuses a trace whose wake-up differs from the channel bench's printed
 figure by more than 1 us, and a DAC sweep whose largest step differs from
 the printed one by more than 1 uV.

@@ -1434,6 +1434,20 @@ minutes instead of 386 (channel 671 to 1,016 s, 261 minutes; gain 69 to
 first run, which outweighed what the order saved. The figures of every row were those of the run of commit
 f19d829. The CI time stands in ``signoff/pending`` as ``ci_time``.
 
+The whole ``.ci/run`` of commit 7575296, which adds the model bench (three
+corners, and three more for its planted fault), the logic bench and the
+flow, took 51 min 49 s (3,109 s) on a clean clone with an empty HOME and 8
+cores of an AMD EPYC, with 16,254 s of user and 179 s of system CPU time
+(274 CPU minutes, ``/usr/bin/time`` around ``.ci/run``). Of ``make test``'s
+3,107 s, the rows of ``signoff/channel.toml`` took 1,812 s and its three
+planted faults 1,188 s, and the flow inside it 127 s. Every figure of the
+transistor rows equals that of the run of commit 4389238. With no run
+timed alone on this machine, the 2-core estimate is a range: 137 minutes
+if each run took as much CPU time alone as beside seven others, and about
+90 minutes if it gained what the two runs timed alone gained on the Xeon
+above (0.63 to 0.74). The 30-minute aim on 8 cores is not met, and the
+120-minute limit on 2 cores is not shown to hold.
+
 1.23 Logic bench and flow
 -------------------------
 

@@ -39,17 +39,19 @@ The signal path and the calibration loop are shown below.
 ## 2 Results
 
 The tables below are taken from `spec/table.md` and the report of the whole
-`.ci/run` on a clean clone of commit 4389238 with an empty HOME (73 min 57 s
-on 8 cores of a 2.0 GHz Xeon, 548 CPU minutes with eight runs at a time; every
-figure equals that of the run of commit 921b025, which took 27 min 45 s on a
-faster machine). gm is simulated from its extracted layout (capacitance
-only) in every bench, the stability bench included. The other four blocks are
-xschem schematics, and the logic runs as RTL in d_cosim in the channel bench
-(its kit-cell current is added by the bench's post step) and as kit cells in
-the power-down and reset benches. No figure comes from a model. "Where" names
-the corner and parameters of the worst figure. Missed and unmeasured rows
-stand in `signoff/pending` with their reasons, and the verdict is SIGNOFF
-OPEN.
+`.ci/run` on a clean clone of commit 7575296 with an empty HOME (51 min 49 s
+on 8 cores of an AMD EPYC, 274 CPU minutes with eight runs at a time). gm is
+simulated from its extracted layout (capacitance only) in every channel
+bench, the stability bench included. The other four blocks are xschem
+schematics, and the logic runs as RTL in d_cosim in the channel bench (its
+kit-cell current is added by the bench's post step) and as kit cells in the
+power-down and reset benches. The rows marked model come from the
+real-number model with parameters from block benches on the schematic (gm
+extracted) at each corner; `model_agreement` compares it with the same
+blocks on transistors. The logic rows run in Icarus, and the flow rows come
+from calib routed by the stock OpenROAD flow. "Where" names the corner and
+parameters of the worst figure. Missed rows stand in `signoff/pending` with
+their reasons, and the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
@@ -70,7 +72,12 @@ OPEN.
 | stability_local | at least 45 deg | 53.9 deg | ff, bias loop | met |
 | startup | at most 50 us | 42.4 us | ss | met |
 | logic_reset | at most 0 | 0 | Icarus, gate level | met |
-| model_agreement, logic_bench, flow rows | | not measured | | not built |
+| model_agreement | at most 5 % | 0.645 % | ss, model against transistors | met |
+| logic_bench | at most 0 | 0 | Icarus, model with RTL | met |
+| flow_setup_slack | at least 0 ns | 4996.9 ns | slow, routed calib | met |
+| flow_hold_slack | at least 0 ns | 0.120 ns | fast, routed calib | met |
+| flow_violations | at most 0 | 0 | routed calib | met |
+| wake_up_10meg_model (stretch) | at most 3000 us | 2452 us | every corner, model, wait 24 | met |
 | resolution_stretch (stretch) | at most 200 ppm | 169.7 ppm | ss | met |
 
 The project adds rows of its own for cases that the rows above would not
@@ -86,11 +93,15 @@ see.
 | dac_step | at most 0.83 mV | 0.798 mV | ff | met |
 | dac_step_mismatch | at most 0.83 mV | 0.800 mV | tt, sample 5 | met |
 | residual_dac_step (987 kOhm) | at most 0.6 mV | 0.259 mV | tt | met |
+| model_read (1000 ppm step on the model) | 950 to 1050 ppm | 985.8 ppm | ff, model | met |
 
 `signoff run signoff/gm.toml` passes on the same run: DRC is clean in
 KLayout and Magic, LVS matches, and `gm_gain_error` is 0.907 % at worst (ff)
-with the extracted layout. The planted faults (`tests/faults/`), two of the
-channel and one of the gm layout, were all caught.
+with the extracted layout. The four planted faults (`tests/faults/`) were
+all caught: `gain32_tap_short` by `gain_error` (6.84 % at ff, gain 32),
+`gain128_tap_short` by `model_read` (924.3 ppm at ff), `index_without_reset`
+by `logic_reset` (231 unknown bits) and `gm_rs_bus_open` by gm's LVS. The
+routed calib occupies a die of 6245.7 um² (core 5607.9 um²).
 
 ## 3 Calibration
 
@@ -228,14 +239,17 @@ Two commands are needed on a fresh machine, from the project's root.
 | `make test` | Builds everything, runs pytest and `signoff run` on every configuration, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests need and calls `make test`. Most of its
-time goes to the 17 whole-channel transients and the 78 runs of the gain
-bench. The whole `.ci/run` of commit 4389238 took 73 min 57 s on 8 cores of
-a 2.0 GHz Xeon (548 CPU minutes with eight runs at a time, an estimated 280
-when its runs do not share the machine), and that of commit 921b025 took 27 min 45 s and
-170 CPU minutes on a faster machine. A 2-core machine therefore needs an
-estimated 85 to 100 minutes at the speed of the faster machine and about 145
-minutes at that of the slower one, which is above CI's 120-minute limit; that
-stands open as `ci_time` in `signoff/pending` (design notes, section 1.22).
+time goes to the 17 whole-channel transients, the 78 runs of the gain bench
+and the planted faults. The whole `.ci/run` of commit 7575296 took 51 min
+49 s on 8 cores of an AMD EPYC (274 CPU minutes with eight runs at a time),
+against an aim of 30 minutes; earlier trees took 73 min 57 s on a 2.0 GHz
+Xeon and 27 min 45 s on a faster machine. A 2-core machine of the EPYC's
+speed would need about 137 minutes if a run alone took as much CPU time as
+beside seven others, and about 90 minutes if it gained as much as two runs
+timed alone did on the Xeon (0.63 to 0.74 of their time shared); no run on
+2 cores was made. CI's 120-minute limit on 2 cores is therefore not shown to
+hold, and the CI time stands open as `ci_time` in `signoff/pending` (design
+notes, section 1.22).
 Other targets serve runs outside CI.
 
 | Command              | What it does                                                          |
