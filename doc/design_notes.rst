@@ -1441,12 +1441,33 @@ cores of an AMD EPYC, with 16,254 s of user and 179 s of system CPU time
 (274 CPU minutes, ``/usr/bin/time`` around ``.ci/run``). Of ``make test``'s
 3,107 s, the rows of ``signoff/channel.toml`` took 1,812 s and its three
 planted faults 1,188 s, and the flow inside it 127 s. Every figure of the
-transistor rows equals that of the run of commit 4389238. With no run
-timed alone on this machine, the 2-core estimate is a range: 137 minutes
-if each run took as much CPU time alone as beside seven others, and about
-90 minutes if it gained what the two runs timed alone gained on the Xeon
-above (0.63 to 0.74). The 30-minute aim on 8 cores is not met, and the
-120-minute limit on 2 cores is not shown to hold.
+transistor rows equals that of the run of commit 4389238. The 30-minute
+aim on 8 cores is not met.
+
+The same ``.ci/run`` was then made on 2 cores of the same machine, on a
+clean clone of commit 7618b4a (the product of 7575296 with documents
+changed), with ``taskset -c 0,1`` around it, so that ``nproc`` gave 2 and
+``signoff`` ran two ngspice at a time and each fault with one core. It was
+green and its table of figures was identical to the 8-core run's, but it
+took 2 h 17 min 27 s (8,247 s; 14,387 s of user and 148 s of system CPU
+time): 6,006 s for the channel's rows, 2,090 s for its three faults and
+about 2 minutes for ``signoff/gm.toml``. That is above CI's limit of 120
+minutes on 2 cores, by 17 minutes. The earlier estimates of this section
+(about 145 minutes on the Xeon's speed, and 90 to 137 minutes at the EPYC's
+from CPU time alone) are replaced by this run.
+
+The faults stage runs its three faults side by side, each with two cores,
+after the rows. gain128_tap_short runs the model bench at tt, ss and ff, two
+corners and then the third, and each corner took about 9.7 minutes: the
+parameter decks of the gain (3.1 min) and of the comparator (3.0 min), both
+of which run the whole chain for some hundreds of microseconds, then
+expbias (1.9 min), noise (1.1 min), dac (0.3 min) and the transistor step
+(0.3 min). The two other faults ended within 2.2 minutes. On 2 cores the
+three faults had one core each, so the model bench ran its three corners
+one after another and the faults stage took 35 minutes. Shortening the
+comparator's ramp of 36 decisions and the gain deck's transient would
+shorten the faults stage by two to three times what they save at one
+corner; that remedy is not built yet either.
 
 1.23 Logic bench and flow
 -------------------------

@@ -241,15 +241,13 @@ Two commands are needed on a fresh machine, from the project's root.
 `.ci/run` installs what the tests need and calls `make test`. Most of its
 time goes to the 17 whole-channel transients, the 78 runs of the gain bench
 and the planted faults. The whole `.ci/run` of commit 7575296 took 51 min
-49 s on 8 cores of an AMD EPYC (274 CPU minutes with eight runs at a time),
-against an aim of 30 minutes; earlier trees took 73 min 57 s on a 2.0 GHz
-Xeon and 27 min 45 s on a faster machine. A 2-core machine of the EPYC's
-speed would need about 137 minutes if a run alone took as much CPU time as
-beside seven others, and about 90 minutes if it gained as much as two runs
-timed alone did on the Xeon (0.63 to 0.74 of their time shared); no run on
-2 cores was made. CI's 120-minute limit on 2 cores is therefore not shown to
-hold, and the CI time stands open as `ci_time` in `signoff/pending` (design
-notes, section 1.22).
+49 s on 8 cores of an AMD EPYC (274 CPU minutes), against an aim of 30
+minutes; earlier trees took 73 min 57 s on a 2.0 GHz Xeon and 27 min 45 s on
+a faster machine. On 2 cores of the same EPYC (`taskset -c 0,1`, commit
+7618b4a, the same product with documents changed) it was green with the
+same figures but took 2 h 17 min 27 s, which is above CI's 120-minute limit.
+Both stand open as `ci_time` in `signoff/pending` (design notes, section
+1.22).
 Other targets serve runs outside CI.
 
 | Command              | What it does                                                          |
