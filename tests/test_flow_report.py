@@ -16,7 +16,8 @@ import flow_report  # noqa: E402
 
 # fixtures/flow_calib holds the reports that one run of flow/run.sh left, and
 # fixtures/flow_drc_iter1.rpt the router's report of the same layout after
-# one iteration, written by detailed_route -droute_end_iter 1
+# one iteration, written by detailed_route -droute_end_iter 1. The router's
+# log is kept as 5_2_route_output.txt and takes its flow name in the copy.
 FIXTURE = ROOT / "fixtures" / "flow_calib"
 CASES = ROOT / "cases"
 PART = pathlib.Path("sky130hd") / "calib" / "base"
@@ -26,6 +27,7 @@ PART = pathlib.Path("sky130hd") / "calib" / "base"
 def work(tmp_path):
     copy = tmp_path / "orfs"
     shutil.copytree(FIXTURE, copy)
+    (copy / "logs" / PART / "5_2_route_output.txt").rename(copy / "logs" / PART / "5_2_route.log")
     return copy
 
 
@@ -204,11 +206,11 @@ def test_garbled_drc_report(work):
 
 
 def test_last_antenna_check_counts():
-    assert flow_report.last_antenna_count(CASES / "flow_route_antenna.log") == 2
+    assert flow_report.last_antenna_count(CASES / "flow_route_antenna_output.txt") == 2
 
 
 def test_antenna_violations_added(work):
-    shutil.copy(CASES / "flow_route_antenna.log", logs(work) / "5_2_route.log")
+    shutil.copy(CASES / "flow_route_antenna_output.txt", logs(work) / "5_2_route.log")
     set_metrics(logs(work) / "5_2_route.json", detailedroute__antenna__violating__nets=2)
     figures = flow_report.flow_figures(work)
     assert figures["antenna"] == 2
@@ -216,7 +218,7 @@ def test_antenna_violations_added(work):
 
 
 def test_antenna_log_against_metrics(work):
-    shutil.copy(CASES / "flow_route_antenna.log", logs(work) / "5_2_route.log")
+    shutil.copy(CASES / "flow_route_antenna_output.txt", logs(work) / "5_2_route.log")
     with pytest.raises(flow_report.FlowReportError, match="antenna violations"):
         flow_report.flow_figures(work)
 

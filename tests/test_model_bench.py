@@ -54,7 +54,7 @@ def test_bad_runs_fail(line):
 
 
 def test_clean_log_passes():
-    model_bench.check_log(case("model_gain_tt.log"))
+    model_bench.check_log(case("model_gain_tt_output.txt"))
 
 
 def test_rows_count_is_held():
@@ -69,7 +69,7 @@ def test_rows_count_is_held():
 # expbias
 # ---------------------------------------------------------------------------
 def test_expbias_known_answers():
-    params = model_bench.expbias_params(case("model_expbias_tt.log"))
+    params = model_bench.expbias_params(case("model_expbias_tt_output.txt"))
     # 61.3517 nA against 60 nA; 705.241 nA against 60 nA * 5 * 1.121^7 = 667.3606 nA
     assert params["ir_err_0"] == pytest.approx(0.0225283, abs=1e-6)
     assert params["ir_err_21"] == pytest.approx(0.0567616, abs=1e-6)
@@ -90,7 +90,7 @@ def test_expbias_index_scale():
 
 
 def test_expbias_doubled_current():
-    text = case("model_expbias_tt.log").replace("ir_index 21 7.05241E-07", "ir_index 21 1.410482E-06")
+    text = case("model_expbias_tt_output.txt").replace("ir_index 21 7.05241E-07", "ir_index 21 1.410482E-06")
     params = model_bench.expbias_params(text)
     assert params["ir_err_21"] == pytest.approx(2 * 1.0567616 - 1, abs=1e-5)
 
@@ -105,7 +105,7 @@ def test_expbias_doubled_current():
     ("bias_settle_us = 27.5945", "bias_settle_us = -1"),
 ])
 def test_expbias_garbled_fails(old, new):
-    text = case("model_expbias_tt.log")
+    text = case("model_expbias_tt_output.txt")
     assert old in text
     with pytest.raises(BenchError):
         model_bench.expbias_params(text.replace(old, new))
@@ -115,7 +115,7 @@ def test_expbias_garbled_fails(old, new):
 # dac
 # ---------------------------------------------------------------------------
 def test_dac_known_answers():
-    params, extra = model_bench.dac_params(case("model_dac_tt.log"))
+    params, extra = model_bench.dac_params(case("model_dac_tt_output.txt"))
     assert params["dac_offset"] == pytest.approx(11.0348e-6, abs=1e-12)
     assert params["dac_bit_0"] == pytest.approx(0.000792503 - 11.0348e-6, abs=1e-12)
     assert params["dac_bit_7"] == pytest.approx(0.0993363 - 11.0348e-6, abs=1e-12)
@@ -134,7 +134,7 @@ def test_dac_known_answers():
     ("vref_v = 0.55", "vref_v = 0,55"),
 ])
 def test_dac_wrong_or_garbled_fails(old, new):
-    text = case("model_dac_tt.log")
+    text = case("model_dac_tt_output.txt")
     assert old in text
     with pytest.raises(BenchError):
         model_bench.dac_params(text.replace(old, new))
@@ -144,7 +144,7 @@ def test_dac_wrong_or_garbled_fails(old, new):
 # gm and amp
 # ---------------------------------------------------------------------------
 def test_gain_known_answers():
-    params, extra = model_bench.gain_params(case("model_gain_tt.log"))
+    params, extra = model_bench.gain_params(case("model_gain_tt_output.txt"))
     # (0.27442 + 0.223766) / (0.00215326 + 0.00175635) = 127.4260
     assert params["gain_err_128"] == pytest.approx(-0.0044843, abs=1e-6)
     assert params["gain_err_8"] == pytest.approx(
@@ -158,7 +158,7 @@ def test_gain_known_answers():
 
 
 def test_gain_step_of_half_size_doubles_gain():
-    text = case("model_gain_tt.log").replace(
+    text = case("model_gain_tt_output.txt").replace(
         "segment 128 0.000171975 0.0201003 0.00215326 0.27442 -0.00175635 -0.223766",
         "segment 32 0.000171975 0.0201003 0.00215326 0.27442 -0.00175635 -0.223766\n"
         "segment 128 0 0 0.001 0.254 -0.001 -0.254")
@@ -176,7 +176,7 @@ def test_gain_step_of_half_size_doubles_gain():
     ("segment 32 0.000196361 0.00624971", "segment 32 0.000196361"),
 ])
 def test_gain_wrong_or_garbled_fails(old, new):
-    text = case("model_gain_tt.log")
+    text = case("model_gain_tt_output.txt")
     assert old in text
     with pytest.raises(BenchError):
         model_bench.gain_params(text.replace(old, new))
@@ -186,7 +186,7 @@ def test_gain_wrong_or_garbled_fails(old, new):
 # Comparator
 # ---------------------------------------------------------------------------
 def test_cmp_known_answers():
-    params, extra = model_bench.cmp_params(case("model_cmp_tt.log"))
+    params, extra = model_bench.cmp_params(case("model_cmp_tt_output.txt"))
     # highest read low -0.472071 mV, lowest read high 1.51852 mV
     assert params["cmp_offset"] == pytest.approx(0.5232245e-3, abs=1e-10)
     assert extra["cmp_resolution_mv"] == pytest.approx(1.990591, abs=1e-6)
@@ -219,14 +219,14 @@ def test_comparator_without_clean_threshold_fails(decisions):
     ("tdec_ns = 4.3", "tdec_ns = -4.3"),
 ])
 def test_cmp_garbled_fails(old, new):
-    text = case("model_cmp_tt.log")
+    text = case("model_cmp_tt_output.txt")
     assert old in text
     with pytest.raises(BenchError):
         model_bench.cmp_params(text.replace(old, new))
 
 
 def test_cmp_too_few_decisions_fails():
-    lines = case("model_cmp_tt.log").splitlines()
+    lines = case("model_cmp_tt_output.txt").splitlines()
     kept = [line for line in lines if not line.startswith("decision")]
     kept += [line for line in lines if line.startswith("decision")][:10]
     with pytest.raises(BenchError):
@@ -237,7 +237,7 @@ def test_cmp_too_few_decisions_fails():
 # Noise
 # ---------------------------------------------------------------------------
 def test_noise_known_answer():
-    params = model_bench.noise_params(case("model_noise_tt.log"), case("model_noise_state_tt.data"))
+    params = model_bench.noise_params(case("model_noise_tt_output.txt"), case("model_noise_state_tt.data"))
     # 19.1174 uV over 1 to 100 Hz
     assert params["noise_density"] == pytest.approx(19.1174e-6 / math.sqrt(99), rel=1e-9)
     assert params["noise_density"] == pytest.approx(1.92137e-6, rel=1e-5)
@@ -260,7 +260,7 @@ def test_noise_garbled_fails(log, state):
 # Figures
 # ---------------------------------------------------------------------------
 def test_read_ppm_known_answer():
-    results = model_bench.model_results(case("model_run_1meg_tt.log"))
+    results = model_bench.model_results(case("model_run_1meg_tt_output.txt"))
     ppm = model_bench.read_ppm(results["before_v"], results["after_v"], results["vsens_v"])
     # (0.1054052 - 0.0261672) V / (128 * 0.627625 V)
     assert ppm == pytest.approx(986.3326, abs=1e-3)
@@ -272,9 +272,9 @@ def test_read_ppm_known_answer():
 
 
 def test_step_err_known_answers():
-    chain = model_bench.figures(case("model_chain_tt.log"))
+    chain = model_bench.figures(case("model_chain_tt_output.txt"))
     transistor = model_bench.need(chain, "after_v") - model_bench.need(chain, "before_v")
-    results = model_bench.model_results(case("model_run_1meg_tt.log"))
+    results = model_bench.model_results(case("model_run_1meg_tt_output.txt"))
     model = results["after_v"] - results["before_v"]
     assert model_bench.step_err_pct(model, transistor) == pytest.approx(0.5655, abs=1e-3)
     # the transistor step is the reference in either order of sizes
@@ -299,7 +299,7 @@ def test_wait_rule():
 
 
 def test_model_results():
-    results = model_bench.model_results(case("model_run_1meg_tt.log"))
+    results = model_bench.model_results(case("model_run_1meg_tt_output.txt"))
     assert results["wake_us"] == 472
     assert results["bias"] == 38
     assert model_bench.bias_index(38) == 20
