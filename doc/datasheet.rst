@@ -398,12 +398,13 @@ gain 128 does not see. The row stands in ``signoff/pending`` with three
 recorded attempts (design notes, section 1.21).
 
 The four planted faults of ``tests/faults/`` were caught in the same run:
-taps of gain 32 shorted in the second stage by ``gain_error`` (6.84 % at
-ff, gain 32), taps of gain 128 on the wrong unit by the model's reading
-(924.3 ppm at ff, which ``model_agreement`` alone would not see, since the
-model and the transistors move together), a bias index register without
-reset by the reset test (231 unknown output bits), and an open bus of gm's
-Rs in the layout script by LVS.
+the second stage's taps of gain 32 on unit 60 of Rd's strings instead of 64
+by ``gain_error`` (6.84 % at ff, gain 32); its taps of gain 128 on unit 240
+instead of 256 by the model's reading (924.3 ppm at ff, which
+``model_agreement`` alone would not see, since the model and the
+transistors move together); a bias index register left out of the reset by
+the reset test (231 unknown output bits); and a bus of gm's Rs that misses
+the risers of two of its four strings in the layout script, by LVS.
 
 6 Error budgets
 ===============

@@ -1452,12 +1452,11 @@ green and its table of figures was identical to the 8-core run's, but it
 took 2 h 17 min 27 s (8,247 s; 14,387 s of user and 148 s of system CPU
 time): 6,006 s for the channel's rows, 2,090 s for its three faults and
 about 2 minutes for ``signoff/gm.toml``. That is above CI's limit of 120
-minutes on 2 cores, by 17 minutes. The earlier estimates of this section
-(about 145 minutes on the Xeon's speed, and 90 to 137 minutes at the EPYC's
-from CPU time alone) are replaced by this run.
+minutes on 2 cores, by 17 minutes. It replaces the estimate above, about
+145 minutes at the Xeon's speed, which came from CPU times alone.
 
-The faults stage runs its three faults side by side, each with two cores,
-after the rows. gain128_tap_short runs the model bench at tt, ss and ff, two
+In the 8-core run the faults stage ran its three faults side by side, each
+with two cores, after the rows. gain128_tap_short runs the model bench at tt, ss and ff, two
 corners and then the third, and each corner took about 9.7 minutes: the
 parameter decks of the gain (3.1 min) and of the comparator (3.0 min), both
 of which run the whole chain for some hundreds of microseconds, then

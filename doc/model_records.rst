@@ -125,8 +125,9 @@ csens=5p``, tree of commit dfac1f5 with the model's files added), ended on
 bias code 64 and DAC code 111 with a residual of 0.025 mV and read the
 1000 ppm step as 996.8 ppm. Since Vsens on transistors differs a little from
 the model's, four more runs moved Rb up through the window in which the
-trial of code 112 lies just above Vsens (``--at rb=391.96e3,392.0e3`` and
-``--at rb=392.1e3,392.2e3`` with ``--samples 0``, tree of commit 79e6bc1).
+trial of code 112 lies just above Vsens (``--at rb=391.96e3,392.0e3``,
+whose mismatch samples were stopped unfinished and are not used, and ``--at
+rb=392.1e3,392.2e3 --samples 0``, tree of commit 79e6bc1).
 At 391.96, 392.0 and 392.1 kOhm calibration ended on code 111 with residuals
 of 0.073, 0.137 and 0.299 mV, so that at 392.1 kOhm code 112 lay about
 0.1 mV above Vsens, a third of the margin at which the model fails, and was
